@@ -1,0 +1,20 @@
+betwixt-sum mac, first run: one trim search at 25 C and 1.0 V
+.include ../cells/bx_column.spice
+.include common/bx_ctrl_cosim.sp
+.include common/bx_macro.sp
+.include common/drivers.sp
+.include common/column_bench.sp
+
+Vdd VDD 0 {vdd}
+.model stimulus d_source(input_file="mac_trim.vec")
+
+.tran 1n 4.4u
+.save v(vdd) v(tdone) v(tc4) v(tc3) v(tc2) v(tc1) v(tc0)
+.meas tran level find v(vdd) at=4.39u
+.meas tran done find v(tdone) at=4.39u
+.meas tran code4 find v(tc4) at=4.39u
+.meas tran code3 find v(tc3) at=4.39u
+.meas tran code2 find v(tc2) at=4.39u
+.meas tran code1 find v(tc1) at=4.39u
+.meas tran code0 find v(tc0) at=4.39u
+.end

@@ -1,0 +1,16 @@
+betwixt-sum supply current: alternating counts 16 and 0 for ten cycles
+.include ../cells/bx_column.spice
+.include common/bx_ctrl_cosim.sp
+.include common/bx_macro.sp
+.include common/drivers.sp
+.include common/column_bench.sp
+.param vdd=1.0
+
+Vdd VDD 0 {vdd}
+.model stimulus d_source(input_file="$ROOT/bench/stimulus/supply.vec")
+
+.tran 1n 6.4u
+.save i(vdd)
+.meas tran idd_average avg i(vdd) from=2.4u to=6.4u
+.meas tran idd_ua param='-idd_average * 1e6'
+.end

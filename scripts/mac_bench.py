@@ -1,0 +1,120 @@
+#!/usr/bin/env python3
+"""MAC transfer after trim: trims at 25 C and 1.0 V on the corner's process, then runs counts 0 to 16 at the corner."""
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import stimulus  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+STEP = 28e-3
+COUNTS = 17
+KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+SAMPLE = re.compile(r"^sample count (\d+) out (\S+) base (\S+)$", re.M)
+
+
+class BenchError(Exception):
+    pass
+
+
+def error_step(samples):
+    """Largest distance from the ideal line VBASE + 28 mV x count, in steps. samples: {count: (out, base)}."""
+    missing = [count for count in range(COUNTS) if count not in samples]
+    if missing:
+        raise BenchError(f"no sample for counts {missing}")
+    return max(abs(out - base - count * STEP) for count, (out, base) in samples.items()) / STEP
+
+
+def read_samples(text):
+    samples = {}
+    for count, out, base in SAMPLE.findall(text):
+        samples[int(count)] = (float(out), float(base))
+    return samples
+
+
+def read_code(text):
+    values = dict(re.findall(r"^(\w+)\s+=\s+(\S+)", text, re.M))
+    try:
+        level = float(values["level"])
+        bits = [float(values[f"code{bit}"]) > level / 2 for bit in range(4, -1, -1)]
+        done = float(values["done"]) > level / 2
+    except (KeyError, ValueError) as error:
+        raise BenchError(f"trim run printed no code: {error}") from None
+    if not done:
+        raise BenchError("trim search did not finish")
+    return sum(bit << (4 - index) for index, bit in enumerate(bits))
+
+
+def trim_header(header):
+    """The corner's header moved to the trim point, 25 C and 1.0 V."""
+    header, temps = re.subn(r"(?m)^\.temp\s+\S+", ".temp 25", header)
+    header, supplies = re.subn(r"(?m)^\.param\s+vdd\s*=\s*\S+", ".param vdd=1.0", header)
+    if temps != 1 or supplies != 1:
+        raise BenchError("header has no single .temp and .param vdd line")
+    return header
+
+
+def inline(path, folder):
+    lines = []
+    for line in path.read_text().replace("$ROOT", str(ROOT)).splitlines():
+        match = re.match(r"\s*\.include\s+['\"]?([^'\"\s]+)", line, re.I)
+        if not match:
+            lines.append(line)
+            continue
+        name = match[1]
+        target = path.parent / name if (path.parent / name).exists() else folder / name
+        if not target.exists():
+            raise BenchError(f"{path}: cannot find {name}")
+        lines += inline(target.resolve(), folder)
+    return lines
+
+
+def simulate(name, header, deck, folder):
+    lines = inline(ROOT / "bench" / deck, folder)
+    text = "\n".join([lines[0], header, f".include {os.environ['SIGNOFF_NETLIST']}",
+                      f".include {os.environ['PDK_ROOT']}/{KIT_CELLS}"] + [line for line in lines[1:] if line.strip().lower() != ".end"] + [".end", ""])
+    (folder / f"{name}.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    output = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(output)
+    if done.returncode or re.search(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", output):
+        raise BenchError(f"ngspice failed in {name}; see {folder / (name + '.log')}")
+    return output
+
+
+def trim_pins(code):
+    lines = []
+    for bit in range(5):
+        cell = "sg13g2_tiehi" if code >> bit & 1 else "sg13g2_tielo"
+        lines.append(f"Xtrim{bit} TRIM{bit} VBENCH 0 {cell}")
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+
+    vectors, _, _ = stimulus.mac_trim()
+    stimulus.write_file(folder / "mac_trim.vec", vectors)
+    code = read_code(simulate("mac_trim", trim_header(header), "mac_trim.sp", folder))
+
+    vectors, _, _ = stimulus.mac_count()
+    stimulus.write_file(folder / "mac_count.vec", vectors)
+    (folder / "trim_pins.sp").write_text(trim_pins(code))
+    samples = read_samples(simulate("mac_count", header, "mac_count.sp", folder))
+    for count in sorted(samples):
+        out, base = samples[count]
+        print(f"count {count}: out {out * 1e3:.2f} mV, error {(out - base - count * STEP) / STEP:+.3f} step")
+    print(f"trim_code = {code}")
+    print(f"error_step = {error_step(samples):.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, KeyError, OSError) as error:
+        print(f"mac bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,174 @@
+#!/usr/bin/env python3
+"""Digital stimulus for the column benches, written as XSPICE d_source vector files."""
+import argparse
+import sys
+from pathlib import Path
+
+PERIOD = 400e-9
+CHANGE = 60e-9  # after the clock rise, inside the 40 to 180 ns window
+WRITE_STEP = 60e-9
+ROWS = 16
+PINS = ["PD", "TRIM_MODE", "SELECT", "BL", "BLB"] + [f"WL{row}" for row in range(ROWS)] + [f"ACT{row}" for row in range(ROWS)]
+
+
+class Vectors:
+    def __init__(self):
+        self.state = dict.fromkeys(PINS, 0)
+        self.events = [(0.0, dict(self.state))]
+        self.samples = []
+
+    def set(self, time, **pins):
+        for name, value in pins.items():
+            if name not in self.state:
+                raise KeyError(name)
+            self.state[name] = int(value)
+        if self.events and abs(self.events[-1][0] - time) < 1e-15:
+            self.events[-1] = (time, dict(self.state))
+        elif self.events and time < self.events[-1][0]:
+            raise ValueError(f"event at {time} comes before {self.events[-1][0]}")
+        else:
+            self.events.append((time, dict(self.state)))
+
+    def activations(self, time, bits):
+        self.set(time, **{f"ACT{row}": bits >> row & 1 for row in range(ROWS)})
+
+    def write(self, start, weights):
+        """Writes every row, one word line pulse a row; returns the end time."""
+        time = start
+        for row in range(ROWS):
+            bit = weights >> row & 1
+            self.set(time, BL=bit, BLB=1 - bit)
+            self.set(time + 10e-9, **{f"WL{row}": 1})
+            self.set(time + 40e-9, **{f"WL{row}": 0})
+            time += WRITE_STEP
+        return time
+
+    def text(self):
+        lines = ["* " + " ".join(PINS)]
+        for time, state in self.events:
+            lines.append(f"{time:.4e} " + " ".join(f"{state[name]}s" for name in PINS))
+        return "\n".join(lines) + "\n"
+
+
+def cycle(index, offset=0.0):
+    return index * PERIOD + offset
+
+
+def column(weights=0xB2E5, patterns=(0xFFFF, 0x0000, 0xAAAA, 0x5555, 0x0F0F, 0xFFFF)):
+    """Write, read back one-hot, power down and wake, trim, popcount."""
+    vectors = Vectors()
+    vectors.set(0.0, PD=1)
+    vectors.write(20e-9, weights)
+    vectors.set(cycle(3, CHANGE), PD=0)
+    expected = []
+    for row in range(ROWS):
+        vectors.activations(cycle(4 + row, CHANGE), 1 << row)
+        expected.append((5 + row, weights >> row & 1))
+    vectors.activations(cycle(20, CHANGE), 0)
+    vectors.set(cycle(20, CHANGE), PD=1)
+    vectors.set(cycle(22, CHANGE), PD=0)
+    vectors.set(cycle(23, CHANGE), TRIM_MODE=1)
+    vectors.set(cycle(30, CHANGE), TRIM_MODE=0, SELECT=1)
+    expected.append((31, 0))
+    for index, bits in enumerate(patterns):
+        vectors.activations(cycle(31 + index, CHANGE), bits)
+        expected.append((32 + index, bin(bits & weights).count("1")))
+    return vectors, expected, 32 + len(patterns)
+
+
+def wake(weights=0x00FF):
+    """Count 8 applied in power-down, released 40 ns after a clock rise."""
+    vectors = Vectors()
+    vectors.set(0.0, PD=1)
+    vectors.write(20e-9, weights)
+    vectors.activations(cycle(3, CHANGE), 0xFFFF)
+    vectors.set(cycle(4, 40e-9), PD=0)
+    return vectors, [(index, 8) for index in range(5, 11)], 11
+
+
+def supply(weights=0xFFFF):
+    """Alternating counts 16 and 0 for ten cycles after wake."""
+    vectors = Vectors()
+    vectors.set(0.0, PD=1)
+    vectors.write(20e-9, weights)
+    vectors.set(cycle(3, CHANGE), PD=0)
+    expected = []
+    for index in range(12):
+        bits = 0xFFFF if index % 2 == 0 else 0
+        vectors.activations(cycle(4 + index, CHANGE), bits)
+        expected.append((5 + index, 16 if bits else 0))
+    return vectors, expected, 16
+
+
+def pd(weights=0xB2E5):
+    """Trim, then 10 us of power-down, then wake with the logic as gates."""
+    vectors = Vectors()
+    vectors.set(0.0, PD=1)
+    vectors.write(20e-9, weights)
+    vectors.set(cycle(3, CHANGE), PD=0)
+    vectors.set(cycle(4, CHANGE), TRIM_MODE=1)
+    vectors.set(cycle(11, CHANGE), TRIM_MODE=0)
+    vectors.set(cycle(12, CHANGE), PD=1)
+    vectors.set(cycle(37, CHANGE), PD=0)
+    return vectors, [], 41
+
+
+def zero():
+    """Count 0 at mid code, then trim, then count 0 with the fused code."""
+    vectors = Vectors()
+    vectors.set(0.0, PD=1)
+    vectors.write(20e-9, 0)
+    vectors.set(cycle(3, CHANGE), PD=0)
+    vectors.set(cycle(5, CHANGE), TRIM_MODE=1)
+    vectors.set(cycle(12, CHANGE), TRIM_MODE=0, SELECT=1)
+    return vectors, [(5, 0), (14, 0)], 14
+
+
+def startup():
+    """Every pin low: PD low through the supply ramp."""
+    return Vectors(), [], 0
+
+
+def mac_trim():
+    """Power-on pulse, wake and one trim search."""
+    vectors = Vectors()
+    vectors.set(0.0, PD=1)
+    vectors.set(cycle(2, CHANGE), PD=0)
+    vectors.set(cycle(3, CHANGE), TRIM_MODE=1)
+    return vectors, [], 11
+
+
+def mac_count(weights=0xFFFF):
+    """Every weight 1, then counts 0 to 16 with the code held."""
+    vectors = Vectors()
+    vectors.set(0.0, PD=1)
+    vectors.write(20e-9, weights)
+    vectors.set(cycle(3, CHANGE), PD=0)
+    expected = []
+    for count in range(ROWS + 1):
+        vectors.activations(cycle(4 + count, CHANGE), (1 << count) - 1)
+        expected.append((5 + count, count))
+    return vectors, expected, 5 + ROWS + 1
+
+
+BENCHES = {"column": column, "startup": startup, "wake": wake, "supply": supply, "pd": pd, "zero": zero, "mac_trim": mac_trim, "mac_count": mac_count}
+
+
+def write_file(path, vectors):
+    Path(path).write_text(vectors.text())
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("output")
+    args = parser.parse_args(argv)
+    vectors, expected, cycles = BENCHES[args.bench]()
+    write_file(args.output, vectors)
+    for index, count in expected:
+        print(f"sample {index} count {count}")
+    print(f"cycles {cycles}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,77 @@
+import sys
+import unittest
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+import mac_bench  # noqa: E402
+
+BASE = 0.25
+STEP = 0.028
+
+
+def ideal(errors=None):
+    errors = errors or {}
+    return {count: (BASE + count * STEP + errors.get(count, 0.0), BASE) for count in range(17)}
+
+
+class ErrorStep(unittest.TestCase):
+    def test_ideal_line_is_zero(self):
+        self.assertAlmostEqual(mac_bench.error_step(ideal()), 0.0, places=9)
+
+    def test_known_error(self):
+        self.assertAlmostEqual(mac_bench.error_step(ideal({7: 0.014})), 0.5, places=6)
+
+    def test_gain_error_grows_with_count(self):
+        samples = {count: (BASE + count * STEP * 1.01, BASE) for count in range(17)}
+        self.assertAlmostEqual(mac_bench.error_step(samples), 0.16, places=6)
+
+    def test_low_side_counts(self):
+        self.assertAlmostEqual(mac_bench.error_step(ideal({16: -0.007})), 0.25, places=6)
+
+    def test_worst_in_both_orders(self):
+        first = mac_bench.error_step(ideal({2: 0.003, 12: -0.009}))
+        second = mac_bench.error_step(ideal({2: -0.009, 12: 0.003}))
+        self.assertAlmostEqual(first, 0.009 / STEP, places=6)
+        self.assertAlmostEqual(second, 0.009 / STEP, places=6)
+
+    def test_missing_count_fails(self):
+        samples = ideal()
+        del samples[16]
+        with self.assertRaises(mac_bench.BenchError):
+            mac_bench.error_step(samples)
+
+
+class Reading(unittest.TestCase):
+    def test_samples_from_log(self):
+        text = "sample count 0 out 2.51e-01 base 2.50e-01\nsample count 1 out 2.79e-01 base 2.50e-01\n"
+        self.assertEqual(mac_bench.read_samples(text), {0: (0.251, 0.25), 1: (0.279, 0.25)})
+
+    def test_garbled_log_gives_missing_counts(self):
+        samples = mac_bench.read_samples("sample count 0 out nan-ish base\nrubbish\n")
+        with self.assertRaises(mac_bench.BenchError):
+            mac_bench.error_step(samples)
+
+    def test_code_from_log(self):
+        text = "level = 1.0\ndone = 0.99\ncode4 = 1.0\ncode3 = 0.0\ncode2 = 1.0\ncode1 = 1.0\ncode0 = 0.01\n"
+        self.assertEqual(mac_bench.read_code(text), 0b10110)
+
+    def test_unfinished_search_fails(self):
+        text = "level = 1.0\ndone = 0.0\ncode4 = 1.0\ncode3 = 0.0\ncode2 = 1.0\ncode1 = 1.0\ncode0 = 0.0\n"
+        with self.assertRaises(mac_bench.BenchError):
+            mac_bench.read_code(text)
+
+    def test_missing_code_fails(self):
+        with self.assertRaises(mac_bench.BenchError):
+            mac_bench.read_code("level = 1.0\ndone = 1.0\n")
+
+    def test_trim_header(self):
+        header = ".lib x mos_ss\n.temp 0\n.param vdd=0.9\n"
+        self.assertEqual(mac_bench.trim_header(header), ".lib x mos_ss\n.temp 25\n.param vdd=1.0\n")
+
+    def test_header_without_temperature_fails(self):
+        with self.assertRaises(mac_bench.BenchError):
+            mac_bench.trim_header(".param vdd=0.9\n")
+
+
+if __name__ == "__main__":
+    unittest.main()
