@@ -17,6 +17,7 @@ run
 let vdd_level = v(vdd)[0]
 compose samples values 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 31 32 33 34 35 36 37
 compose expected values 1 0 1 0 0 1 1 1 0 1 0 0 1 1 0 1 0 9 0 5 4 3 9
+setplot tran1
 let errors = 0
 let index = 0
 while index < length(samples)

@@ -18,7 +18,7 @@ let half = v(vdd)[0] / 2
 meas tran release when v(pd)=$&half fall=1
 
 * samples at the clock rises after release, the last taken as settled
-compose samples values 5 6 7 8 9 10
+let samples = vector(6) + 5
 let last = length(samples) - 1
 let at = samples[last] * 400n - 3n
 meas tran settled find v(out) at=$&at
@@ -55,7 +55,8 @@ while point < length(times)
   let point = point + 1
 end
 let wake_ns = (entered - release) / 1n
-echo "settled $&settled first sample $&samples[first]"
+let first_sample = samples[first]
+echo "settled $&settled first sample $&first_sample"
 print wake_ns
 .endc
 .end
