@@ -29,7 +29,9 @@ while index < length(samples)
   if decoded ne expected[index]
     let errors = errors + 1
   end
-  echo "sample $&samples[index] expected $&expected[index] decoded $&decoded error_step $&step_error"
+  let sample_index = samples[index]
+  let sample_count = expected[index]
+  echo "sample $&sample_index expected $&sample_count decoded $&decoded error_step $&step_error"
   let index = index + 1
 end
 meas tran done_level find v(tdone) at=14.8u

@@ -1,7 +1,8 @@
 betwixt-sum output noise, an estimate from .noise in the compute and reset configurations
+.include common/drivers.sp
 .param vdd=1.0
 
-Vdd VDD 0 {vdd}
+Vdd VDD 0 dc {vdd} ac 1
 Vbench VBENCH 0 {vdd}
 Xrefs 0 IREF VREF VBASE bench_refs
 
@@ -32,6 +33,10 @@ XCu13 SUM VREF cap_cmim w=4u l=4u
 XCu14 SUM VREF cap_cmim w=4u l=4u
 XCu15 SUM VREF cap_cmim w=4u l=4u
 XCsum SUM 0 cparasitic c=25f
+
+* with RST low the summing node's only dc path is the switch's off-state, on which the operating
+* point does not converge, so an inductor closes the loop at dc and is open at every noise frequency
+LDC SUM OUT 1e12
 Xadc OUT 0 bench_adc_load
 Xcomparator VDD 0 OUT VBASE STROBE CMP bx_comparator
 Xstrobe STROBE VBENCH 0 sg13g2_tielo
@@ -42,12 +47,10 @@ Xrst RST RST_SOURCE VBENCH 0 sg13g2_buf_1
 
 .control
 noise v(out) vdd dec 20 100 10g
-setplot noise2
-let compute = onoise_total
 alter vrst dc=0.9
 noise v(out) vdd dec 20 100 10g
-setplot noise4
-let reset = onoise_total
+let compute = noise2.onoise_total
+let reset = noise4.onoise_total
 
 * the noise sampled at the end of the reset phase reaches OUT multiplied by 1 + Cin / Cf
 let gain = 1 + (16 * 24.64f + 25f) / 440f

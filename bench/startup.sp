@@ -21,6 +21,7 @@ Abridge [pd_d trim_mode_d select_d bl_d blb_d wl0_d wl1_d wl2_d wl3_d wl4_d wl5_
 Xbuffers VBENCH 0 pd_a trim_mode_a select_a bl_a blb_a wl0_a wl1_a wl2_a wl3_a wl4_a wl5_a wl6_a wl7_a wl8_a wl9_a wl10_a wl11_a wl12_a wl13_a wl14_a wl15_a act0_a act1_a act2_a act3_a act4_a act5_a act6_a act7_a act8_a act9_a act10_a act11_a act12_a act13_a act14_a act15_a PD TRIM_MODE SELECT BL BLB WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 ACT0 ACT1 ACT2 ACT3 ACT4 ACT5 ACT6 ACT7 ACT8 ACT9 ACT10 ACT11 ACT12 ACT13 ACT14 ACT15 bench_buffers
 Xmacro VDD 0 IREF VREF VBASE CLK PD TRIM_MODE ACT0 ACT1 ACT2 ACT3 ACT4 ACT5 ACT6 ACT7 ACT8 ACT9 ACT10 ACT11 ACT12 ACT13 ACT14 ACT15 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 BL BLB TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 OUT TC4 TC3 TC2 TC1 TC0 TDONE bx_macro
 Xadc OUT 0 bench_adc_load
+.nodeset v(xmacro.xcolumn.xcomparator.q)=0
 Xpins VBENCH 0 SELECT TC4 TC3 TC2 TC1 TC0 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 bench_trim_pins
 
 .tran 1n 5u

@@ -34,6 +34,9 @@ Xtie HIGH VDD VSS sg13g2_tiehi
 Xsync1 SYNC CLKD HIGH PDB VDD VSS sg13g2_dfrbpq_1
 Xsync2 RSTN CLKD SYNC PDB VDD VSS sg13g2_dfrbpq_1
 
+* base level filter, about 500 fF, also balances the comparator's kickback against OUT
+XCbase VBASE VSS cap_cmim w=18.2u l=18.2u
+
 * estimated wire loads
 XCsum SUM VSS cparasitic c=25f
 XCbl BL VSS cparasitic c=20f

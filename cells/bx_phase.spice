@@ -22,6 +22,8 @@ XNEV EN RI RD TRIM_MODE VDD VSS sg13g2_nor3_1
 XOEV EVAL EN VDD VSS sg13g2_buf_4
 XNCK CLKD R1B PD VDD VSS sg13g2_nor2_2
 XMODE TMB TRIM_MODE VDD VSS sg13g2_inv_1
-XNST STROBE GB TMB PD VDD VSS sg13g2_nor3_2
+* the strobe ends once RST has closed, so the comparator's reset kick lands while the
+* read-out is still in reset and is gone before RST opens
+XNST STROBE GB TMB PD RD VDD VSS sg13g2_nor4_2
 
 .ends bx_phase

@@ -40,9 +40,11 @@ Xbuf_act15 ACT15 act15_a VDD VSS sg13g2_buf_2
 
 * bench references, each through its own source impedance
 .subckt bench_refs VSS IREF VREF VBASE
-Virail IRAIL VSS 1.0
-Iref IRAIL IREF dc 1u
-XRiref IRAIL IREF VSS rhigh w=0.5u l=35m
+Virail IRAIL VSS {vdd}
+Ibias RBIAS VSS dc 1u
+XMref RBIAS RBIAS IRAIL IRAIL sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMout IREF RBIAS IRAIL IRAIL sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XCbias RBIAS IRAIL cap_cmim w=25u l=25u
 Vvref VREF_SOURCE VSS 0.5
 XRvref VREF_SOURCE VREF VSS rppd w=4u l=1.5u
 Vvbase VBASE_SOURCE VSS 0.25
