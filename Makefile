@@ -14,7 +14,7 @@ all: build
 build: logic
 
 unit:
-	$(PYTHON) -m unittest discover -s tests -t . -v
+	$(PYTHON) -m unittest discover -s tests -v
 
 # committed generator output must match its generator
 generated:

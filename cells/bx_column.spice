@@ -25,7 +25,8 @@ Xcomparator VDD VSS OUT VBASE STROBE CMP bx_comparator
 Xphase VDD VSS CLK PD TRIM_MODE RST EVAL STROBE CLKD bx_phase
 
 * trim logic supply header, off in power-down
-XMheader VDDC PD VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* long channel: in this kit the pMOS off-current falls with length
+XMheader VDDC PD VDD VDD sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * reset synchroniser on the permanent supply
 * it is cleared by PD and releases the logic two CLKD edges after its supply returns

@@ -5,7 +5,7 @@ import sys
 UNIT = "w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u"
 HALF = "w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u"
 SWITCH = "w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u"
-INVERTER_N = "w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.28u pd=1.28u"
+INVERTER_N = "w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u"
 INVERTER_P = "w=0.6u l=0.5u as=0.2p ad=0.2p ps=1.88u pd=1.88u"
 
 
@@ -31,7 +31,7 @@ def main():
         f"XMHA NH MODEB BSTA VSS sg13_lv_nmos {SWITCH}",
         f"XMHB NH TRIM_MODE BSTB VSS sg13_lv_nmos {SWITCH}",
         "",
-        "* local inverters on the permanent supply, long l for low leakage",
+        "* local inverters on the permanent supply; short nMOS and long pMOS leak least in this kit",
     ]
     for name, source in [(f"DB{bit}", f"D{bit}") for bit in range(5)] + [("MODEB", "TRIM_MODE")]:
         lines += [

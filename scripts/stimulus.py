@@ -101,16 +101,14 @@ def supply(weights=0xFFFF):
 
 
 def pd(weights=0xB2E5):
-    """Trim, then 10 us of power-down, then wake with the logic as gates."""
+    """Two active cycles, then 10 us of power-down, then wake with the logic as gates."""
     vectors = Vectors()
     vectors.set(0.0, PD=1)
     vectors.write(20e-9, weights)
     vectors.set(cycle(3, CHANGE), PD=0)
-    vectors.set(cycle(4, CHANGE), TRIM_MODE=1)
-    vectors.set(cycle(11, CHANGE), TRIM_MODE=0)
-    vectors.set(cycle(12, CHANGE), PD=1)
-    vectors.set(cycle(37, CHANGE), PD=0)
-    return vectors, [], 41
+    vectors.set(cycle(5, CHANGE), PD=1)
+    vectors.set(cycle(30, CHANGE), PD=0)
+    return vectors, [], 33
 
 
 def zero():

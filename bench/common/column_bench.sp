@@ -1,4 +1,3 @@
-* the column and its bench around it, less the macro supply and the vector file
 Vbench VBENCH 0 {vdd}
 Xrefs 0 IREF VREF VBASE bench_refs
 

@@ -39,7 +39,34 @@ Every figure below comes from the schematic (transistor level, junction areas an
 loads), simulated in ngspice by `signoff`. The run that made the table is named under it. Nothing is
 drawn or extracted yet, and no figure comes from a model.
 
-RESULTS
+| row | limit | typical (tt) | worst corner | status |
+|---|---|---|---|---|
+| function_typ: whole column at tt, wrong results | 0 | 0 | | met |
+| function: whole column at every corner | 0 | 0 | 16 at ff (1 at ss) | missed, open |
+| mac_error_typ: MAC error after trim, counts 0 to 16 | 0.25 step | 0.189 step | | met |
+| mac_error: every corner | 0.4 step | 0.189 step | 0.314 step at fs | met |
+| zero_error: trimmed zero-count error, 20 mismatch samples | 7 mV | worst 7.5 mV | | missed, open |
+| offset_pretrim: zero-count offset before trim (reported) | | sigma 12.4 mV | | reported |
+| wake: PD release to OUT within 0.25 step at count 8 | 1000 ns | 673 ns | 683 ns at fs | met |
+| wake_fast (stretch) | 400 ns | 673 ns | 683 ns at fs | missed |
+| phase_margin: read-out loop, worse of reset and compute | 55 deg | 69.1 deg | 61.0 deg at ss | met |
+| startup: ramp end to operating point | 2000 ns | 36 ns | 660 ns at ss | met |
+| supply_current: active, 1.0 V | 120 uA | 54.1 uA | | met |
+| pd_current: power-down at ff, 1.1 V, 85 C | 200 nA | | 161 nA at ff | met |
+| noise: integrated output noise, .noise estimate (stretch) | 1000 uV | 2215 uV | 2666 uV at fs | missed |
+| model_error, logic rows | | | | not built, open |
+
+Project rows: comparator_decisions (wrong held decisions, 0 at every corner) and ctrl_wake_reset
+(the trim logic as kit gates is held in reset for two CLKD edges after wake and comes up cleared,
+0 errors at ff).
+
+The figures come from the run `signoff run signoff/betwixt.toml` of 2026-12-24, except the zero row,
+which comes from `signoff sim signoff/betwixt.toml zero --corner tt --samples 20`, and the pd rows,
+which come from `signoff sim signoff/betwixt.toml pd --corner ff`, both of the same day. The read-out
+loop figures in detail (tt, from the loop bench): A0 61.2 dB, compute crossover 5.3 MHz, phase margin
+69.1 deg in reset and 85.0 deg in compute, input pair V_SD 170 mV, source-well forward bias 263 mV.
+The open rows and parts are listed in `signoff/pending` with their reasons, and the design failures
+met so far in `doc/failures.md`.
 
 ## Use
 
