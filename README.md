@@ -45,7 +45,7 @@ drawn or extracted yet, and no figure comes from a model.
 | function: whole column at every corner | 0 | 0 | 16 at ff (1 at ss) | missed, open |
 | mac_error_typ: MAC error after trim, counts 0 to 16 | 0.25 step | 0.189 step | | met |
 | mac_error: every corner | 0.4 step | 0.189 step | 0.314 step at fs | met |
-| zero_error: trimmed zero-count error, 20 mismatch samples | 7 mV | worst 7.5 mV | | missed, open |
+| zero_error: trimmed zero-count error, 20 mismatch samples | 7 mV | worst 9.5 mV, 2 of 20 over | | missed, open |
 | offset_pretrim: zero-count offset before trim (reported) | | sigma 12.4 mV | | reported |
 | wake: PD release to OUT within 0.25 step at count 8 | 1000 ns | 673 ns | 683 ns at fs | met |
 | wake_fast (stretch) | 400 ns | 673 ns | 683 ns at fs | missed |
@@ -60,9 +60,8 @@ Project rows: comparator_decisions (wrong held decisions, 0 at every corner) and
 (the trim logic as kit gates is held in reset for two CLKD edges after wake and comes up cleared,
 0 errors at ff).
 
-The figures come from the run `signoff run signoff/betwixt.toml` of 2026-12-24, except the zero row,
-which comes from `signoff sim signoff/betwixt.toml zero --corner tt --samples 20`, and the pd rows,
-which come from `signoff sim signoff/betwixt.toml pd --corner ff`, both of the same day. The read-out
+The figures come from one run of `.ci/run` on a clean clone on 2026-12-25, which runs
+`signoff run signoff/betwixt.toml` (about 25 minutes on 8 cores). The read-out
 loop figures in detail (tt, from the loop bench): A0 61.2 dB, compute crossover 5.3 MHz, phase margin
 69.1 deg in reset and 85.0 deg in compute, input pair V_SD 170 mV, source-well forward bias 263 mV.
 The open rows and parts are listed in `signoff/pending` with their reasons, and the design failures

@@ -56,8 +56,9 @@ or a smaller reset device must bring it under half a step before the corners clo
 
 ## Trimmed zero-count error under mismatch (open)
 
-In the same run one of 20 mismatch samples at tt ended 7.5 mV from VBASE after trim, over the
-7 mV row. The comparator's offset sigma is about 2 to 3 mV (eight seeds of its own bench) against the
+In the run of `.ci/run` two of 20 mismatch samples at tt ended 7.5 and 9.5 mV from VBASE after
+trim, over the 7 mV row. The comparator's offset sigma is about 2 to 3 mV (eight seeds of a slow-ramp offset bench run by hand,
+not committed) against the
 1.5 mV planned, and its kickback is 3 to 7 mV. A larger input pair and a preamplifier or a
 kickback-isolating input stage are the next steps.
 
