@@ -1,18 +1,10 @@
 * read-out loop gain, Tian's method, reset and compute
 
+.include common/drivers.sp
 .param vdd=1.0
 
 VDD VDD 0 {vdd}
-
-* bench reference current from its own rail
-VRAIL RAIL 0 {vdd}
-IBIAS RBIAS 0 1u
-XMRD RBIAS RBIAS RAIL RAIL sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMRO IREF RBIAS RAIL RAIL sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-
-* base level through its driver's resistance
-VBASE VBASESRC 0 0.25
-XRBASE VBASESRC VBASE 0 rppd w=1u l=3.5u
+Xrefs 0 IREF VREF VBASE bench_refs
 
 * control inputs through kit buffers
 VPDIN PDIN 0 0
@@ -32,28 +24,26 @@ IINJ 0 OUT dc 0 ac 0
 LDC SUM FB 1e12
 
 * sixteen unit capacitors, plates held at VREF by their drivers
-VREF VREFSRC 0 0.5
-XRPLATE VREFSRC PLATE 0 rppd w=2u l=4u
-XCU1 SUM PLATE cap_cmim w=4u l=4u
-XCU2 SUM PLATE cap_cmim w=4u l=4u
-XCU3 SUM PLATE cap_cmim w=4u l=4u
-XCU4 SUM PLATE cap_cmim w=4u l=4u
-XCU5 SUM PLATE cap_cmim w=4u l=4u
-XCU6 SUM PLATE cap_cmim w=4u l=4u
-XCU7 SUM PLATE cap_cmim w=4u l=4u
-XCU8 SUM PLATE cap_cmim w=4u l=4u
-XCU9 SUM PLATE cap_cmim w=4u l=4u
-XCU10 SUM PLATE cap_cmim w=4u l=4u
-XCU11 SUM PLATE cap_cmim w=4u l=4u
-XCU12 SUM PLATE cap_cmim w=4u l=4u
-XCU13 SUM PLATE cap_cmim w=4u l=4u
-XCU14 SUM PLATE cap_cmim w=4u l=4u
-XCU15 SUM PLATE cap_cmim w=4u l=4u
-XCU16 SUM PLATE cap_cmim w=4u l=4u
+XCU1 SUM VREF cap_cmim w=4u l=4u
+XCU2 SUM VREF cap_cmim w=4u l=4u
+XCU3 SUM VREF cap_cmim w=4u l=4u
+XCU4 SUM VREF cap_cmim w=4u l=4u
+XCU5 SUM VREF cap_cmim w=4u l=4u
+XCU6 SUM VREF cap_cmim w=4u l=4u
+XCU7 SUM VREF cap_cmim w=4u l=4u
+XCU8 SUM VREF cap_cmim w=4u l=4u
+XCU9 SUM VREF cap_cmim w=4u l=4u
+XCU10 SUM VREF cap_cmim w=4u l=4u
+XCU11 SUM VREF cap_cmim w=4u l=4u
+XCU12 SUM VREF cap_cmim w=4u l=4u
+XCU13 SUM VREF cap_cmim w=4u l=4u
+XCU14 SUM VREF cap_cmim w=4u l=4u
+XCU15 SUM VREF cap_cmim w=4u l=4u
+XCU16 SUM VREF cap_cmim w=4u l=4u
 XCWSUM SUM 0 cparasitic c=30f
 
 * adc sampling capacitor and comparator input
-XCADC OUT 0 cap_cmim w=18.2u l=18.2u
+Xadc OUT 0 bench_adc_load
 XCCMP OUT 0 cparasitic c=5f
 
 * trim dac stand-in, 0.75 uA into each boost node
@@ -93,24 +83,17 @@ let t_c = (tv_c * ti_c - 1) / (tv_c + ti_c + 2)
 let f = real(frequency)
 
 * first 0 dB crossing, interpolated in log frequency
-let mag = db(t_r)
-let ph = 180 / pi * cph(t_r)
-let k = 1
-while mag[k] > 0
-  let k = k + 1
+foreach case r c
+  let mag = db(t_$case)
+  let ph = 180 / pi * cph(t_$case)
+  let k = 1
+  while mag[k] > 0
+    let k = k + 1
+  end
+  let x = mag[k-1] / (mag[k-1] - mag[k])
+  let fx_$case = exp(ln(f[k-1]) + x * (ln(f[k]) - ln(f[k-1])))
+  let pm_$case = 180 + ph[k-1] + x * (ph[k] - ph[k-1])
 end
-let x = mag[k-1] / (mag[k-1] - mag[k])
-let fx_r = exp(ln(f[k-1]) + x * (ln(f[k]) - ln(f[k-1])))
-let pm_r = 180 + ph[k-1] + x * (ph[k] - ph[k-1])
-let mag = db(t_c)
-let ph = 180 / pi * cph(t_c)
-let k = 1
-while mag[k] > 0
-  let k = k + 1
-end
-let x = mag[k-1] / (mag[k-1] - mag[k])
-let fx_c = exp(ln(f[k-1]) + x * (ln(f[k]) - ln(f[k-1])))
-let pm_c = 180 + ph[k-1] + x * (ph[k] - ph[k-1])
 
 let pm = min(pm_r, pm_c)
 let ugf = fx_c / 1e6

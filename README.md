@@ -49,7 +49,7 @@ drawn or extracted yet, and no figure comes from a model.
 | offset_pretrim: zero-count offset before trim (reported) | | sigma 12.4 mV | | reported |
 | wake: PD release to OUT within 0.25 step at count 8 | 1000 ns | 673 ns | 683 ns at fs | met |
 | wake_fast (stretch) | 400 ns | 673 ns | 683 ns at fs | missed |
-| phase_margin: read-out loop, worse of reset and compute | 55 deg | 69.1 deg | 61.0 deg at ss | met |
+| phase_margin: read-out loop, worse of reset and compute | 55 deg | 69.0 deg | 60.9 deg at ss | met |
 | startup: ramp end to operating point | 2000 ns | 36 ns | 660 ns at ss | met |
 | supply_current: active, 1.0 V | 120 uA | 54.1 uA | | met |
 | pd_current: power-down at ff, 1.1 V, 85 C | 200 nA | | 161 nA at ff | met |
@@ -63,7 +63,7 @@ Project rows: comparator_decisions (wrong held decisions, 0 at every corner) and
 The figures come from one run of `.ci/run` on a clean clone on 2026-12-25, which runs
 `signoff run signoff/betwixt.toml` (about 25 minutes on 8 cores). The read-out
 loop figures in detail (tt, from the loop bench): A0 61.2 dB, compute crossover 5.3 MHz, phase margin
-69.1 deg in reset and 85.0 deg in compute, input pair V_SD 170 mV, source-well forward bias 263 mV.
+69.0 deg in reset and 84.9 deg in compute, input pair V_SD 170 mV, source-well forward bias 263 mV.
 The open rows and parts are listed in `signoff/pending` with their reasons, and the design failures
 met so far in `doc/failures.md`.
 
