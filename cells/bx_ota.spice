@@ -21,10 +21,16 @@ XMNY Y Y VSS VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMNYB B Y VSS VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * second stage
-XM6 C A S6 VSS sg13_lv_nmos w=7.7u l=2u ng=7 as=2.618p ad=2.618p ps=20.16u pd=20.16u ; 8 uA at the load's density
+XM6 D6 A S6 VSS sg13_lv_nmos w=7.7u l=2u ng=7 as=2.618p ad=2.618p ps=20.16u pd=20.16u ; 8 uA at the load's density
 XMF6 S6 PDB VSS VSS sg13_lv_nmos w=2.8u l=0.13u as=0.952p ad=0.952p ps=6.28u pd=6.28u ; cuts the leak from C in power-down
+XMC6 C NC D6 VSS sg13_lv_nmos w=7.7u l=0.5u ng=7 as=2.618p ad=2.618p ps=20.16u pd=20.16u
 XM5 C PB VDD VDD sg13_lv_pmos w=16u l=2u ng=4 as=5.44p ad=5.44p ps=34.72u pd=34.72u ; 8 uA
 XMUC C PDB VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* cascode bias: D6 sits one M6 gate voltage above ground, as A does
+XMPC NC PB VDD VDD sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMNC NC NC NR VSS sg13_lv_nmos w=1.1u l=0.5u as=0.374p ad=0.374p ps=2.88u pd=2.88u
+XMNR NR NR VSS VSS sg13_lv_nmos w=1.1u l=2u as=0.374p ad=0.374p ps=2.88u pd=2.88u
 
 * output stage
 XM7 OUT C VDD VDD sg13_lv_pmos w=36u l=0.3u ng=9 as=12.24p ad=12.24p ps=78.12u pd=78.12u ; gm about 0.45 mS

@@ -25,6 +25,11 @@ XCF18 SUM FB cap_cmim w=3.7u l=3.7u
 
 * reset switch and power-down clamp
 XMRS SUM RST FB VSS sg13_lv_nmos w=1.5u l=0.3u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; gate 0 and source near 0.25 V keep it shut when hot
+* half-size dummy on SUM, driven by the complement, takes back the switch's channel charge
+XMRI RSTB RST VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMRJ RSTB RST VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMRD SUM RSTB SUM VSS sg13_lv_nmos w=0.75u l=0.3u as=0.255p ad=0.255p ps=2.18u pd=2.18u
+
 XMCL OUT PD VBASE VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 .ends bx_readout
