@@ -3,33 +3,35 @@ betwixt-sum mac, second run: counts 0 to 16 at the corner with the fused code
 .include common/bx_ctrl_cosim.sp
 .include common/bx_macro.sp
 .include common/drivers.sp
-.include trim_pins.sp
+.include common/column_bench.sp
 
 Vdd VDD 0 {vdd}
-Vbench VBENCH 0 {vdd}
-Xrefs 0 IREF VREF VBASE bench_refs
 Vclk CLK_SOURCE 0 PULSE(0 {vdd} 0 1n 1n 199n 400n)
 Xclk CLK CLK_SOURCE VBENCH 0 sg13g2_buf_4
 .model stimulus d_source(input_file="mac_count.vec")
-Astim [pd_d trim_mode_d select_d bl_d blb_d wl0_d wl1_d wl2_d wl3_d wl4_d wl5_d wl6_d wl7_d wl8_d wl9_d wl10_d wl11_d wl12_d wl13_d wl14_d wl15_d act0_d act1_d act2_d act3_d act4_d act5_d act6_d act7_d act8_d act9_d act10_d act11_d act12_d act13_d act14_d act15_d] stimulus
-Abridge [pd_d trim_mode_d select_d bl_d blb_d wl0_d wl1_d wl2_d wl3_d wl4_d wl5_d wl6_d wl7_d wl8_d wl9_d wl10_d wl11_d wl12_d wl13_d wl14_d wl15_d act0_d act1_d act2_d act3_d act4_d act5_d act6_d act7_d act8_d act9_d act10_d act11_d act12_d act13_d act14_d act15_d] [pd_a trim_mode_a select_a bl_a blb_a wl0_a wl1_a wl2_a wl3_a wl4_a wl5_a wl6_a wl7_a wl8_a wl9_a wl10_a wl11_a wl12_a wl13_a wl14_a wl15_a act0_a act1_a act2_a act3_a act4_a act5_a act6_a act7_a act8_a act9_a act10_a act11_a act12_a act13_a act14_a act15_a] bridge
-.model bridge dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
-Xbuffers VBENCH 0 pd_a trim_mode_a select_a bl_a blb_a wl0_a wl1_a wl2_a wl3_a wl4_a wl5_a wl6_a wl7_a wl8_a wl9_a wl10_a wl11_a wl12_a wl13_a wl14_a wl15_a act0_a act1_a act2_a act3_a act4_a act5_a act6_a act7_a act8_a act9_a act10_a act11_a act12_a act13_a act14_a act15_a PD TRIM_MODE SELECT BL BLB WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 ACT0 ACT1 ACT2 ACT3 ACT4 ACT5 ACT6 ACT7 ACT8 ACT9 ACT10 ACT11 ACT12 ACT13 ACT14 ACT15 bench_buffers
-Xmacro VDD 0 IREF VREF VBASE CLK PD TRIM_MODE ACT0 ACT1 ACT2 ACT3 ACT4 ACT5 ACT6 ACT7 ACT8 ACT9 ACT10 ACT11 ACT12 ACT13 ACT14 ACT15 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 BL BLB TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 OUT TC4 TC3 TC2 TC1 TC0 TDONE bx_macro
-Xadc OUT 0 bench_adc_load
-.nodeset v(xmacro.xcolumn.xcomparator.q)=0
 
-.tran 1n 8.45u
-.save v(out) v(vbase)
+.tran 1n 9.6u
+.save v(out) v(vbase) v(xmacro.xcolumn.sum) v(xmacro.xcolumn.xreadout.xota.t)
 .control
 run
-let count = 0
-while count <= 16
-  let at = (5 + count) * 400n - 3n
+
+* summing-node dip and forward bias of the pair's source-well junctions while counting
+let tail = v(xmacro.xcolumn.xreadout.xota.t)
+let forward = max(tail - v(xmacro.xcolumn.sum), tail - v(vbase))
+meas tran sum_min min v(xmacro.xcolumn.sum) from=2.2u to=9.6u
+let counting = time gt 2.2u
+let fwd_peak_mv = 1000 * vecmax(forward * counting)
+let sum_min_mv = 1000 * sum_min
+print sum_min_mv
+print fwd_peak_mv
+
+let sample = 6
+while sample <= 23
+  let at = sample * 400n - 3n
   meas tran out_sample find v(out) at=$&at
   meas tran base_sample find v(vbase) at=$&at
-  echo "sample count $&count out $&out_sample base $&base_sample"
-  let count = count + 1
+  echo "sample $&sample out $&out_sample base $&base_sample"
+  let sample = sample + 1
 end
 .endc
 .end

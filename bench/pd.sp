@@ -7,6 +7,8 @@ betwixt-sum power-down current, trim logic as kit gates behind its header, then 
 .param vdd=1.0
 
 Vdd VDD 0 {vdd}
+Vclk CLK_SOURCE 0 PULSE(0 {vdd} 0 1n 1n 199n 400n)
+Xclk CLK CLK_SOURCE VBENCH 0 sg13g2_buf_4
 .model stimulus d_source(input_file="$ROOT/bench/stimulus/pd.vec")
 
 .tran 1n 13.2u

@@ -7,6 +7,8 @@ betwixt-sum supply current: alternating counts 16 and 0 for ten cycles
 .param vdd=1.0
 
 Vdd VDD 0 {vdd}
+Vclk CLK_SOURCE 0 PULSE(0 {vdd} 0 1n 1n 199n 400n)
+Xclk CLK CLK_SOURCE VBENCH 0 sg13g2_buf_4
 .model stimulus d_source(input_file="$ROOT/bench/stimulus/supply.vec")
 
 .tran 1n 6.4u

@@ -40,6 +40,6 @@ XM8 OUT NS VSS VSS sg13_lv_nmos w=48u l=3u ng=12 as=16.32p ad=16.32p ps=104.16u 
 * The outer capacitor returns through the X mirror, because the path from A to OUT does not invert.
 XCM1 OUT X cap_cmim w=10u l=10u
 XCM2 OUT CZ cap_cmim w=22u l=22u
-XRZ CZ C VSS rppd w=0.5u l=14u ; zero that damps the output pole pair in reset
+XRZ CZ C VSS rppd w=0.5u l=30u ; zero that damps the output pole pair in reset, 55 deg held at ss with bcs passives
 
 .ends bx_ota

@@ -13,7 +13,8 @@ ROOT = Path(__file__).resolve().parent.parent
 STEP = 28e-3
 COUNTS = 17
 KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-SAMPLE = re.compile(r"^sample count (\d+) out (\S+) base (\S+)$", re.M)
+SAMPLE = re.compile(r"^sample (\d+) out (\S+) base (\S+)$", re.M)
+FIGURE = re.compile(r"^(\w+)\s+=\s+(\S+)", re.M)
 
 
 class BenchError(Exception):
@@ -28,15 +29,35 @@ def error_step(samples):
     return max(abs(out - base - count * STEP) for count, (out, base) in samples.items()) / STEP
 
 
-def read_samples(text):
-    samples = {}
-    for count, out, base in SAMPLE.findall(text):
-        samples[int(count)] = (float(out), float(base))
-    return samples
+def read_samples(text, schedule):
+    """Samples by count. schedule: [(clock index, count)] as the stimulus wrote them."""
+    by_index = {int(index): (float(out), float(base)) for index, out, base in SAMPLE.findall(text)}
+    return {count: by_index[index] for index, count in schedule if index in by_index}
+
+
+def fit_line(samples):
+    """Offset (V) and gain error (fraction) of a least-squares line through out - base over count."""
+    if len(samples) < 2:
+        raise BenchError("a line needs two counts at least")
+    counts = sorted(samples)
+    levels = [samples[count][0] - samples[count][1] for count in counts]
+    mean_count = sum(counts) / len(counts)
+    mean_level = sum(levels) / len(levels)
+    spread = sum((count - mean_count) ** 2 for count in counts)
+    slope = sum((count - mean_count) * (level - mean_level) for count, level in zip(counts, levels)) / spread
+    return mean_level - slope * mean_count, slope / STEP - 1
+
+
+def read_figures(text, names):
+    values = dict(FIGURE.findall(text))
+    try:
+        return {name: float(values[name]) for name in names}
+    except (KeyError, ValueError) as error:
+        raise BenchError(f"count run printed no {error}") from None
 
 
 def read_code(text):
-    values = dict(re.findall(r"^(\w+)\s+=\s+(\S+)", text, re.M))
+    values = dict(FIGURE.findall(text))
     try:
         level = float(values["level"])
         bits = [float(values[f"code{bit}"]) > level / 2 for bit in range(4, -1, -1)]
@@ -85,14 +106,6 @@ def simulate(name, header, deck, folder):
     return output
 
 
-def trim_pins(code):
-    lines = []
-    for bit in range(5):
-        cell = "sg13g2_tiehi" if code >> bit & 1 else "sg13g2_tielo"
-        lines.append(f"Xtrim{bit} TRIM{bit} VBENCH 0 {cell}")
-    return "\n".join(lines) + "\n"
-
-
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
@@ -101,15 +114,22 @@ def main():
     stimulus.write_file(folder / "mac_trim.vec", vectors)
     code = read_code(simulate("mac_trim", trim_header(header), "mac_trim.sp", folder))
 
-    vectors, _, _ = stimulus.mac_count()
+    vectors, schedule, _ = stimulus.mac_count(code)
     stimulus.write_file(folder / "mac_count.vec", vectors)
-    (folder / "trim_pins.sp").write_text(trim_pins(code))
-    samples = read_samples(simulate("mac_count", header, "mac_count.sp", folder))
+    output = simulate("mac_count", header, "mac_count.sp", folder)
+    samples = read_samples(output, schedule)
+    error = error_step(samples)
+    junction = read_figures(output, ["sum_min_mv", "fwd_peak_mv"])
     for count in sorted(samples):
         out, base = samples[count]
         print(f"count {count}: out {out * 1e3:.2f} mV, error {(out - base - count * STEP) / STEP:+.3f} step")
+    offset, gain_error = fit_line(samples)
     print(f"trim_code = {code}")
-    print(f"error_step = {error_step(samples):.4f}")
+    print(f"offset_mv = {offset * 1e3:.3f}")
+    print(f"gain_error_pct = {gain_error * 100:.3f}")
+    for name, value in junction.items():
+        print(f"{name} = {value:.1f}")
+    print(f"error_step = {error:.4f}")
 
 
 if __name__ == "__main__":

@@ -8,12 +8,18 @@ PERIOD = 400e-9
 CHANGE = 60e-9  # after the clock rise, inside the 40 to 180 ns window
 WRITE_STEP = 60e-9
 ROWS = 16
-PINS = ["PD", "TRIM_MODE", "SELECT", "BL", "BLB"] + [f"WL{row}" for row in range(ROWS)] + [f"ACT{row}" for row in range(ROWS)]
+MID_CODE = 16
+BITS = 5
+PINS = (["PD", "TRIM_MODE", "SELECT"] + [f"TRIM{bit}" for bit in range(BITS - 1, -1, -1)] + ["BL", "BLB"]
+        + [f"WL{row}" for row in range(ROWS)] + [f"ACT{row}" for row in range(ROWS)])
+# the co-simulated logic can lose one of two input edges that arrive together, so code bits move apart
+BIT_SKEW = 5e-9
 
 
 class Vectors:
-    def __init__(self):
+    def __init__(self, code=MID_CODE):
         self.state = dict.fromkeys(PINS, 0)
+        self.state.update({f"TRIM{bit}": code >> bit & 1 for bit in range(BITS)})
         self.events = [(0.0, dict(self.state))]
         self.samples = []
 
@@ -31,6 +37,11 @@ class Vectors:
 
     def activations(self, time, bits):
         self.set(time, **{f"ACT{row}": bits >> row & 1 for row in range(ROWS)})
+
+    def code(self, time, code):
+        """Drives the tester's code on the TRIM pins, one bit at a time."""
+        for bit in range(BITS):
+            self.set(time + bit * BIT_SKEW, **{f"TRIM{bit}": code >> bit & 1})
 
     def write(self, start, weights):
         """Writes every row, one word line pulse a row; returns the end time."""
@@ -50,40 +61,60 @@ class Vectors:
         return "\n".join(lines) + "\n"
 
 
+WAKE_CYCLES = 8
+GLITCH_COUNT = 8
+
+
 def cycle(index, offset=0.0):
     return index * PERIOD + offset
 
 
 def column(weights=0xB2E5, patterns=(0xFFFF, 0x0000, 0xAAAA, 0x5555, 0x0F0F, 0xFFFF)):
-    """Write, read back one-hot, power down and wake, trim, popcount."""
+    """Write, read back one-hot against a count-0 sample, trim twice with a power-down inside
+    the first search, hand the code over, popcount."""
     vectors = Vectors()
     vectors.set(0.0, PD=1)
     vectors.write(20e-9, weights)
     vectors.set(cycle(3, CHANGE), PD=0)
-    expected = []
+    expected = [(6, 0)]
     for row in range(ROWS):
-        vectors.activations(cycle(4 + row, CHANGE), 1 << row)
-        expected.append((5 + row, weights >> row & 1))
-    vectors.activations(cycle(20, CHANGE), 0)
-    vectors.set(cycle(20, CHANGE), PD=1)
-    vectors.set(cycle(22, CHANGE), PD=0)
-    vectors.set(cycle(23, CHANGE), TRIM_MODE=1)
-    vectors.set(cycle(30, CHANGE), TRIM_MODE=0, SELECT=1)
-    expected.append((31, 0))
+        vectors.activations(cycle(6 + row, CHANGE), 1 << row)
+        expected.append((7 + row, weights >> row & 1))
+
+    # first search with every activation high, cut by a power-down and run again after wake
+    vectors.activations(cycle(22, CHANGE), 0xFFFF)
+    vectors.set(cycle(22, CHANGE), TRIM_MODE=1)
+    vectors.set(cycle(25, CHANGE), PD=1)
+    vectors.set(cycle(27, CHANGE), PD=0)
+
+    # second search with every activation low, then the fused code a clock before trim mode ends
+    vectors.activations(cycle(36, CHANGE), 0)
+    vectors.set(cycle(36, CHANGE), TRIM_MODE=0)
+    vectors.set(cycle(37, CHANGE), TRIM_MODE=1)
+    vectors.set(cycle(44, CHANGE), SELECT=1)
+    vectors.set(cycle(45, CHANGE), TRIM_MODE=0)
+    expected.append((47, 0))
     for index, bits in enumerate(patterns):
-        vectors.activations(cycle(31 + index, CHANGE), bits)
-        expected.append((32 + index, bin(bits & weights).count("1")))
-    return vectors, expected, 32 + len(patterns)
+        vectors.activations(cycle(47 + index, CHANGE), bits)
+        expected.append((48 + index, bin(bits & weights).count("1")))
+    return vectors, expected, 48 + len(patterns)
 
 
-def wake(weights=0x00FF):
-    """Count 8 applied in power-down, released 40 ns after a clock rise."""
-    vectors = Vectors()
+def wake(weights=0x00FF, codes=(MID_CODE, 0, 31)):
+    """Count 8 applied in power-down, released 40 ns after a clock rise, once for each fused code."""
+    vectors = Vectors(codes[0])
     vectors.set(0.0, PD=1)
     vectors.write(20e-9, weights)
     vectors.activations(cycle(3, CHANGE), 0xFFFF)
-    vectors.set(cycle(4, 40e-9), PD=0)
-    return vectors, [(index, 8) for index in range(5, 11)], 11
+    expected = []
+    for index, code in enumerate(codes):
+        release = 4 + index * WAKE_CYCLES
+        if index:
+            vectors.set(cycle(release - 2, CHANGE), PD=1)
+            vectors.code(cycle(release - 2, CHANGE + 20e-9), code)
+        vectors.set(cycle(release, 40e-9), PD=0)
+        expected += [(release + 1 + sample, 8) for sample in range(WAKE_CYCLES - 2)]
+    return vectors, expected, 4 + len(codes) * WAKE_CYCLES - 2
 
 
 def supply(weights=0xFFFF):
@@ -117,9 +148,10 @@ def zero():
     vectors.set(0.0, PD=1)
     vectors.write(20e-9, 0)
     vectors.set(cycle(3, CHANGE), PD=0)
-    vectors.set(cycle(5, CHANGE), TRIM_MODE=1)
-    vectors.set(cycle(12, CHANGE), TRIM_MODE=0, SELECT=1)
-    return vectors, [(5, 0), (14, 0)], 14
+    vectors.set(cycle(6, CHANGE), TRIM_MODE=1)
+    vectors.set(cycle(13, CHANGE), SELECT=1)
+    vectors.set(cycle(14, CHANGE), TRIM_MODE=0)
+    return vectors, [(6, 0), (16, 0)], 16
 
 
 def startup():
@@ -136,17 +168,27 @@ def mac_trim():
     return vectors, [], 11
 
 
-def mac_count(weights=0xFFFF):
-    """Every weight 1, then counts 0 to 16 with the code held."""
-    vectors = Vectors()
+def mac_count(code=MID_CODE, weights=0xFFFF, upset=GLITCH_COUNT):
+    """Every weight 1, then counts 0 to 16 with the fused code on the TRIM pins. In the compute
+    phase before count UPSET is sampled, the TRIM pins carry another code and are restored in the
+    reset phase that follows, so that sample shows the recovery."""
+    vectors = Vectors(code)
     vectors.set(0.0, PD=1)
     vectors.write(20e-9, weights)
     vectors.set(cycle(3, CHANGE), PD=0)
     expected = []
+    index = 5
     for count in range(ROWS + 1):
-        vectors.activations(cycle(4 + count, CHANGE), (1 << count) - 1)
-        expected.append((5 + count, count))
-    return vectors, expected, 5 + ROWS + 1
+        if count == upset:
+            vectors.activations(cycle(index, CHANGE), (1 << count) - 1)
+            vectors.code(cycle(index, 250e-9), code ^ 0b10101)
+            index += 1
+        vectors.activations(cycle(index, CHANGE), (1 << count) - 1)
+        if count == upset:
+            vectors.code(cycle(index, CHANGE + 20e-9), code)
+        expected.append((index + 1, count))
+        index += 1
+    return vectors, expected, index + 1
 
 
 BENCHES = {"column": column, "startup": startup, "wake": wake, "supply": supply, "pd": pd, "zero": zero, "mac_trim": mac_trim, "mac_count": mac_count}

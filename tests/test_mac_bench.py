@@ -43,13 +43,47 @@ class ErrorStep(unittest.TestCase):
 
 class Reading(unittest.TestCase):
     def test_samples_from_log(self):
-        text = "sample count 0 out 2.51e-01 base 2.50e-01\nsample count 1 out 2.79e-01 base 2.50e-01\n"
-        self.assertEqual(mac_bench.read_samples(text), {0: (0.251, 0.25), 1: (0.279, 0.25)})
+        text = "sample 6 out 2.51e-01 base 2.50e-01\nsample 7 out 2.79e-01 base 2.50e-01\n"
+        self.assertEqual(mac_bench.read_samples(text, [(6, 0), (7, 1)]), {0: (0.251, 0.25), 1: (0.279, 0.25)})
+
+    def test_schedule_maps_clock_to_count(self):
+        text = "sample 14 out 4.74e-01 base 2.50e-01\nsample 15 out 4.74e-01 base 2.50e-01\n"
+        self.assertEqual(list(mac_bench.read_samples(text, [(15, 8)])), [8])
 
     def test_garbled_log_gives_missing_counts(self):
-        samples = mac_bench.read_samples("sample count 0 out nan-ish base\nrubbish\n")
+        samples = mac_bench.read_samples("sample 6 out nan-ish base\nrubbish\n", [(6, 0)])
         with self.assertRaises(mac_bench.BenchError):
             mac_bench.error_step(samples)
+
+    def test_figures_from_log(self):
+        text = "sum_min_mv = 8.9e+01\nfwd_peak_mv = 3.8e+02\n"
+        self.assertEqual(mac_bench.read_figures(text, ["sum_min_mv", "fwd_peak_mv"]), {"sum_min_mv": 89.0, "fwd_peak_mv": 380.0})
+
+    def test_missing_figure_fails(self):
+        with self.assertRaises(mac_bench.BenchError):
+            mac_bench.read_figures("sum_min_mv = 8.9e+01\n", ["sum_min_mv", "fwd_peak_mv"])
+
+
+class Fit(unittest.TestCase):
+    def test_ideal_line(self):
+        offset, gain = mac_bench.fit_line(ideal())
+        self.assertAlmostEqual(offset, 0.0, places=9)
+        self.assertAlmostEqual(gain, 0.0, places=9)
+
+    def test_known_offset_and_gain(self):
+        samples = {count: (BASE + 0.002 + count * STEP * 0.98, BASE) for count in range(17)}
+        offset, gain = mac_bench.fit_line(samples)
+        self.assertAlmostEqual(offset, 0.002, places=9)
+        self.assertAlmostEqual(gain, -0.02, places=9)
+
+    def test_negative_offset_keeps_its_sign(self):
+        samples = {count: (BASE - 0.003 + count * STEP, BASE) for count in range(17)}
+        self.assertAlmostEqual(mac_bench.fit_line(samples)[0], -0.003, places=9)
+
+    def test_one_count_fails(self):
+        with self.assertRaises(mac_bench.BenchError):
+            mac_bench.fit_line({0: (BASE, BASE)})
+
 
     def test_code_from_log(self):
         text = "level = 1.0\ndone = 0.99\ncode4 = 1.0\ncode3 = 0.0\ncode2 = 1.0\ncode1 = 1.0\ncode0 = 0.01\n"

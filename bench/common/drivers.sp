@@ -1,7 +1,12 @@
-.subckt bench_buffers VDD VSS pd_a trim_mode_a select_a bl_a blb_a wl0_a wl1_a wl2_a wl3_a wl4_a wl5_a wl6_a wl7_a wl8_a wl9_a wl10_a wl11_a wl12_a wl13_a wl14_a wl15_a act0_a act1_a act2_a act3_a act4_a act5_a act6_a act7_a act8_a act9_a act10_a act11_a act12_a act13_a act14_a act15_a PD TRIM_MODE SELECT BL BLB WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 ACT0 ACT1 ACT2 ACT3 ACT4 ACT5 ACT6 ACT7 ACT8 ACT9 ACT10 ACT11 ACT12 ACT13 ACT14 ACT15
+.subckt bench_buffers VDD VSS pd_a trim_mode_a select_a trim4_a trim3_a trim2_a trim1_a trim0_a bl_a blb_a wl0_a wl1_a wl2_a wl3_a wl4_a wl5_a wl6_a wl7_a wl8_a wl9_a wl10_a wl11_a wl12_a wl13_a wl14_a wl15_a act0_a act1_a act2_a act3_a act4_a act5_a act6_a act7_a act8_a act9_a act10_a act11_a act12_a act13_a act14_a act15_a PD TRIM_MODE SELECT VT4 VT3 VT2 VT1 VT0 BL BLB WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 ACT0 ACT1 ACT2 ACT3 ACT4 ACT5 ACT6 ACT7 ACT8 ACT9 ACT10 ACT11 ACT12 ACT13 ACT14 ACT15
 Xbuf_pd PD pd_a VDD VSS sg13g2_buf_2
 Xbuf_trim_mode TRIM_MODE trim_mode_a VDD VSS sg13g2_buf_2
 Xbuf_select SELECT select_a VDD VSS sg13g2_buf_2
+Xbuf_vt4 VT4 trim4_a VDD VSS sg13g2_buf_2
+Xbuf_vt3 VT3 trim3_a VDD VSS sg13g2_buf_2
+Xbuf_vt2 VT2 trim2_a VDD VSS sg13g2_buf_2
+Xbuf_vt1 VT1 trim1_a VDD VSS sg13g2_buf_2
+Xbuf_vt0 VT0 trim0_a VDD VSS sg13g2_buf_2
 Xbuf_bl BL bl_a VDD VSS sg13g2_buf_2
 Xbuf_blb BLB blb_a VDD VSS sg13g2_buf_2
 Xbuf_wl0 WL0 wl0_a VDD VSS sg13g2_buf_2
@@ -51,15 +56,13 @@ Vvbase VBASE_SOURCE VSS 0.25
 XRvbase VBASE_SOURCE VBASE VSS rppd w=1u l=3.8u
 .ends bench_refs
 
-* tester loop: mid code until SELECT, then the fused code fed back
-.subckt bench_trim_pins VDD VSS SELECT C4 C3 C2 C1 C0 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
-Xhigh HIGH VDD VSS sg13g2_tiehi
-Xlow LOW VDD VSS sg13g2_tielo
-Xmux4 TRIM4 HIGH C4 SELECT VDD VSS sg13g2_mux2_1
-Xmux3 TRIM3 LOW C3 SELECT VDD VSS sg13g2_mux2_1
-Xmux2 TRIM2 LOW C2 SELECT VDD VSS sg13g2_mux2_1
-Xmux1 TRIM1 LOW C1 SELECT VDD VSS sg13g2_mux2_1
-Xmux0 TRIM0 LOW C0 SELECT VDD VSS sg13g2_mux2_1
+* tester's trim pins: the vector code until SELECT, then TRIM_CODE
+.subckt bench_trim_pins VDD VSS SELECT V4 V3 V2 V1 V0 C4 C3 C2 C1 C0 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
+Xmux4 TRIM4 V4 C4 SELECT VDD VSS sg13g2_mux2_1
+Xmux3 TRIM3 V3 C3 SELECT VDD VSS sg13g2_mux2_1
+Xmux2 TRIM2 V2 C2 SELECT VDD VSS sg13g2_mux2_1
+Xmux1 TRIM1 V1 C1 SELECT VDD VSS sg13g2_mux2_1
+Xmux0 TRIM0 V0 C0 SELECT VDD VSS sg13g2_mux2_1
 .ends bench_trim_pins
 
 * ADC sampling capacitor, about 500 fF of kit MIM
