@@ -6,12 +6,14 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 VECTORS := column wake supply pd zero startup
 
 include mk/logic.mk
+include mk/layout.mk
+include mk/records.mk
 
-.PHONY: all build test unit generated signoff column clean
+.PHONY: all build test unit generated rules signoff column clean
 
 all: build
 
-build: logic
+build: logic layout
 
 unit:
 	$(PYTHON) -m unittest discover -s tests -v
@@ -26,6 +28,10 @@ generated:
 	  diff -u bench/stimulus/$$bench.vec $(BUILD)/generated/$$bench.vec || exit 1; \
 	done
 
+# the project's own measure of LU.b and the wide-line spaces on the drawn core
+rules: layout
+	$(PYTHON) scripts/layout_rules.py $(GDS_DIR)/bx_readout.gds
+
 vectors:
 	@for bench in $(VECTORS); do $(PYTHON) scripts/stimulus.py $$bench bench/stimulus/$$bench.vec > /dev/null; done
 	$(PYTHON) scripts/gen_trim_dac.py > cells/bx_trim_dac.spice
@@ -34,11 +40,11 @@ signoff: build
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "== open items (signoff/pending) =="; cat signoff/pending; exit $$status
 
-test: unit generated signoff
+test: unit generated rules signoff
 
 # the column at typical: prints the transfer of every sample
 column: build
 	signoff sim signoff/betwixt.toml column --corner tt
 
-clean: logic-clean
+clean: logic-clean layout-clean
 	rm -rf $(BUILD)

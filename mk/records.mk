@@ -1,0 +1,45 @@
+# records too long for CI; each writes its result into doc/ with the command and the date
+
+RECORD_JOBS ?= $(shell nproc)
+CROSSING_BENCHES := loop comparator dac startup wake
+CROSSING_CORNERS := ss,ff_low,ss_bcs,ff_wcs
+
+.PHONY: crossings drift
+
+$(BUILD)/records/crossings.toml: mk/records.mk
+	@mkdir -p $(@D)
+	printf '%s\n' 'include = "signoff/betwixt.toml"' \
+	  '[[corner]]' 'name = "ff_low"' 'process = "ff"' 'vdd = 0.9' 'temp = 85' 'res = "bcs"' 'cap = "bcs"' \
+	  '[[corner]]' 'name = "ss_bcs"' 'process = "ss"' 'vdd = 0.9' 'temp = 0' 'res = "bcs"' 'cap = "bcs"' \
+	  '[[corner]]' 'name = "ff_wcs"' 'process = "ff"' 'vdd = 1.1' 'temp = 85' 'res = "wcs"' 'cap = "wcs"' > $@
+
+# slow and cold, fast and hot at low supply, passives against transistors
+crossings: build $(BUILD)/records/crossings.toml
+	{ echo "# Corner crossings"; echo; \
+	  echo "Run on $$(date -u +%Y-%m-%d) on the schematic, outside CI, by \`make crossings\`:"; echo; \
+	  echo "    signoff sim $(BUILD)/records/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS)"; echo; \
+	  echo "ff_low is ff at 0.9 V and 85 C with bcs passives, ss_bcs is ss at 0.9 V and 0 C with bcs passives, ff_wcs is"; \
+	  echo "ff at 1.1 V and 85 C with wcs passives; ss is the locked slow and cold corner. Rows missed here are listed as"; \
+	  echo "missed, as printed."; echo; echo '```'; \
+	  signoff sim $(BUILD)/records/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
+	    -j $(RECORD_JOBS) --out $(BUILD)/signoff/crossings 2>&1; \
+	  echo '```'; } > doc/crossings.md
+
+$(BUILD)/records/drift.toml: mk/records.mk
+	@mkdir -p $(@D)
+	printf '%s\n' 'include = "signoff/betwixt.toml"' \
+	  '[[corner]]' 'name = "fs_trim"' 'process = "fs"' 'vdd = 1.0' 'temp = 25' \
+	  '[[corner]]' 'name = "ss_trim"' 'process = "ss"' 'vdd = 1.0' 'temp = 25' 'res = "wcs"' 'cap = "wcs"' \
+	  '[[spec]]' 'name = "drift_error"' 'figure = "mac.error_step"' 'max = 0.4' 'samples = 20' 'unit = "step"' \
+	  'corners = ["fs", "ss"]' 'reason = "the drift record trims at 25 C and 1.0 V and runs at the two corners of largest drift"' \
+	  '[[spec]]' 'name = "drift_offset"' 'figure = "mac.offset_mv"' 'stretch = true' 'samples = 20' 'unit = "mV"' \
+	  'corners = ["fs", "ss", "fs_trim", "ss_trim"]' 'reason = "offset after trim at the corner and at the trim point"' \
+	  '[[spec]]' 'name = "drift_code"' 'figure = "mac.trim_code"' 'stretch = true' 'samples = 20' \
+	  'corners = ["fs", "ss"]' 'reason = "the code found at the trim point"' > $@
+
+# 20 mismatch seeds trimmed at 25 C and 1.0 V on fs and ss, then run hot and cold at 0.9 V
+drift: build $(BUILD)/records/drift.toml
+	signoff sim $(BUILD)/records/drift.toml mac --corner fs,ss,fs_trim,ss_trim -j $(RECORD_JOBS) \
+	  --out $(BUILD)/signoff/drift 2>&1 | tee $(BUILD)/records/drift.log
+	$(PYTHON) scripts/drift_table.py $(BUILD)/signoff/drift/spec/values.csv \
+	  "signoff sim $(BUILD)/records/drift.toml mac --corner fs,ss,fs_trim,ss_trim" > doc/drift.md
