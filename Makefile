@@ -3,7 +3,7 @@ BUILD ?= build
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-VECTORS := column wake supply pd zero startup
+VECTORS := column wake supply pd zero startup round
 
 include mk/logic.mk
 include mk/layout.mk

@@ -1,5 +1,7 @@
 * read-out loop gain, Tian's method, reset and compute
 
+.include ../cells/bx_trim_dac.spice
+.include ../cells/bx_comparator.spice
 .include common/drivers.sp
 .param vdd=1.0
 
@@ -42,15 +44,14 @@ XCU15 SUM VREF cap_cmim w=4u l=4u
 XCU16 SUM VREF cap_cmim w=4u l=4u
 XCWSUM SUM 0 cparasitic c=30f
 
-* adc sampling capacitor and comparator input
+* next stages: ADC sampling capacitor, comparator, DAC at mid code
 Xadc OUT 0 bench_adc_load
-XCCMP OUT 0 cparasitic c=5f
-
-* trim dac stand-in, 0.75 uA into each boost node
-XMDA BSTA VPB VDD VDD sg13_lv_pmos w=6u l=2u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XMDB BSTB VPB VDD VDD sg13_lv_pmos w=6u l=2u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XCWA BSTA 0 cparasitic c=20f
-XCWB BSTB 0 cparasitic c=20f
+Xcomparator VDD 0 OUT VBASE VPB LOW LOW CMP BUSY bx_comparator
+Xdac VDD 0 VPB LOW VREF VBASE LOW HIGH LOW LOW LOW LOW BSTA BSTB bx_trim_dac
+Xhigh HIGH VDD 0 sg13g2_tiehi
+Xlow LOW VDD 0 sg13g2_tielo
+XCWA BSTA 0 cparasitic c=3f
+XCWB BSTB 0 cparasitic c=3f
 
 .control
 save v(out) v(fb) i(vinj) v(sum) v(vbase) v(bsta) v(bstb) v(xro.xota.t)

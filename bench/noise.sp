@@ -1,4 +1,6 @@
 betwixt-sum output noise, an estimate from .noise in the compute and reset configurations
+.include ../cells/bx_trim_dac.spice
+.include ../cells/bx_comparator.spice
 .include common/drivers.sp
 .param vdd=1.0
 
@@ -8,7 +10,7 @@ Xrefs 0 IREF VREF VBASE bench_refs
 
 * read-out in the column, DAC at mid code, plates resting at VREF
 Xro VDD 0 IREF PD VBASE SUM OUT OUT RST BSTA BSTB VPB bx_readout
-Xdac VDD 0 VPB TRIM_MODE D4 D3 D2 D1 D0 BSTA BSTB bx_trim_dac
+Xdac VDD 0 VPB PD VREF VBASE TRIM_MODE D4 D3 D2 D1 D0 BSTA BSTB bx_trim_dac
 Xd4 D4 VBENCH 0 sg13g2_tiehi
 Xd3 D3 VBENCH 0 sg13g2_tielo
 Xd2 D2 VBENCH 0 sg13g2_tielo
@@ -38,7 +40,7 @@ XCsum SUM 0 cparasitic c=25f
 * point does not converge, so an inductor closes the loop at dc and is open at every noise frequency
 LDC SUM OUT 1e12
 Xadc OUT 0 bench_adc_load
-Xcomparator VDD 0 OUT VBASE STROBE CMP bx_comparator
+Xcomparator VDD 0 OUT VBASE VPB STROBE STROBE CMP BUSY bx_comparator
 Xstrobe STROBE VBENCH 0 sg13g2_tielo
 
 * reset switch gate through a kit buffer, low for compute

@@ -18,6 +18,7 @@ Xclk CLK CLK_SOURCE VBENCH 0 sg13g2_buf_4
 .meas tran out_trimmed find v(out) at=6.397u
 .meas tran base_trimmed find v(vbase) at=6.397u
 .meas tran offset_pretrim_mv param='(out_pretrim - base_pretrim) * 1e3'
+.meas tran untrimmed_mv param='abs(offset_pretrim_mv)'
 .meas tran error_mv param='abs(out_trimmed - base_trimmed) * 1e3'
 
 * the search result, and the code the DAC runs once the tester drives it back

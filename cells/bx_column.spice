@@ -20,9 +20,9 @@ Xrow15 VDD VSS VREF WL15 BL BLB ACT15 EVAL SUM bx_weight_cell
 
 * read-out, FB tied to OUT here so that the loop bench can break it
 Xreadout VDD VSS IREF PD VBASE SUM OUT OUT RST BSTA BSTB VPB bx_readout
-Xdac VDD VSS VPB TRIM_MODE D4 D3 D2 D1 D0 BSTA BSTB bx_trim_dac
-Xcomparator VDD VSS OUT VBASE STROBE CMP bx_comparator
-Xphase VDD VSS CLK PD TRIM_MODE RST EVAL STROBE CLKD bx_phase
+Xdac VDD VSS VPB PD VREF VBASE TRIM_MODE D4 D3 D2 D1 D0 BSTA BSTB bx_trim_dac
+Xcomparator VDD VSS OUT VBASE VPB CMPEN STROBE CMP BUSY bx_comparator
+Xphase VDD VSS CLK PD TRIM_MODE BUSY RST EVAL STROBE CLKD CMPEN bx_phase
 
 * trim logic supply header, off in power-down
 * long channel: in this kit the pMOS off-current falls with length

@@ -1,4 +1,4 @@
-.subckt bx_phase VDD VSS CLK PD TRIM_MODE RST EVAL STROBE CLKD
+.subckt bx_phase VDD VSS CLK PD TRIM_MODE BUSY RST EVAL STROBE CLKD CMPEN
 
 * clock gate: CLK meets PD in the first gate, so nothing behind it toggles in power-down
 XGATE GB CLK PD VDD VSS sg13g2_nor2_1
@@ -16,14 +16,39 @@ XMS2N E1 RI VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=
 XCS2 E1 VSS cap_cmim w=2.5u l=2.5u
 XSQ3 RD E1 VDD VSS sg13g2_inv_1
 
-* outputs
+* reset and eval
 XORST RST RI VDD VSS sg13g2_buf_2
-XNEV EN RI RD TRIM_MODE VDD VSS sg13g2_nor3_1
-XOEV EVAL EN VDD VSS sg13g2_buf_4
-XNCK CLKD R1B PD VDD VSS sg13g2_nor2_2
+XNEV EVB RI RD TRIM_MODE VDD VSS sg13g2_nor3_1
+XOEV EVAL EVB VDD VSS sg13g2_buf_4
+
+* comparator enable and strobe
+* the strobe runs from the CLK rise until CLKD has risen, so BUSY stays low until bx_ctrl
+* has sampled the decision
 XMODE TMB TRIM_MODE VDD VSS sg13g2_inv_1
-* the strobe ends once RST has closed, so the comparator's reset kick lands while the
-* read-out is still in reset and is gone before RST opens
-XNST STROBE GB TMB PD RD VDD VSS sg13g2_nor4_2
+XNEN CMPEN TMB PD VDD VSS sg13g2_nor2_1
+XNST STROBE GB TMB PD CLKD VDD VSS sg13g2_nor4_2
+
+* ready delay, HOLD falls at least 5 ns after BUSY
+XMW1P W1 BUSY VDD VDD sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMW1N W1 BUSY VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XCW1 W1 VSS cap_cmim w=4u l=4u
+XMW2N HOLD W1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMW2P HOLD W1 VDD VDD sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* CLKD waits for HOLD while the comparator is strobed
+* PD is left out, so CLKD stays high through power-down and the release of PD brings no
+* CLKD edge while the synchroniser leaves reset
+XMGN1 CK R1B VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMGN3 CK STROBE G1 VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMGN4 G1 HOLD VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMGP1 G3 R1B VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMGP3 CK STROBE G3 VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMGP4 CK HOLD G3 VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* clock driver for the trim logic and the reset synchroniser
+XMD1N CKB CK VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMD1P CKB CK VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMD2N CLKD CKB VSS VSS sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMD2P CLKD CKB VDD VDD sg13_lv_pmos w=3u l=0.2u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
 .ends bx_phase

@@ -14,9 +14,11 @@ XMA2 BLB WL QB VSS sg13_lv_nmos w=0.2u l=0.13u as=0.068p ad=0.068p ps=1.08u pd=1
 
 * plate driver, nand3 on the vref rail
 * the pull-down stack is starved by its two long devices, which sets the falling edge near 15 ns
-XMD1 PLATE EVAL D1 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMD2 D1 Q D2 VSS sg13_lv_nmos w=0.15u l=2.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMD3 D2 ACT VSS VSS sg13_lv_nmos w=0.15u l=2.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* EVAL switches the ground end, so the stack shares its charge with the plate during reset,
+* while the pull-ups still hold the plate
+XMD2 PLATE Q D1 VSS sg13_lv_nmos w=0.15u l=2.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMD3 D1 ACT D2 VSS sg13_lv_nmos w=0.15u l=2.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMD1 D2 EVAL VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * the pull-ups see only 0.5 V of gate drive, which is near threshold at ss, so the
 * rising edge is set by the series resistor instead and the eval device is made wide
 XMU1 UP EVAL VREF VREF sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u

@@ -1,9 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before design work, and a second reading of the plan added case S1. Each row
-gives the failing case, its severity, the fix carried by the design, and the test or run that covers
-it. A row whose covering test is not built yet says so, and its test stands in ``signoff/pending``.
+The plan was reviewed before design work (R1 to R10), a second reading of the plan added case S1,
+the first cut that ran end to end was reviewed by reading and by short simulations (C1 to C12), and the
+revised plan was read once more (D1 to D5). Each row gives the failing case, its severity, the fix
+carried by the design, and the test or run that covers it. A row whose covering test is not built yet
+says so, and its test stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -20,15 +22,17 @@ it. A row whose covering test is not built yet says so, and its test stands in `
      - high
      - A half unit in ``bx_trim_dac`` is steered to boost node B while trimming and to A outside
        trim mode, so the search result is rounded to within half an LSB.
-     - Row zero_error (zero bench, 20 samples at tt). The short case with the offset placed just
-       above and just below a code boundary is not built yet (pending ``round-case``).
+     - Row zero_error (zero bench, 20 samples at tt). Rows round_trim and round_cases (round bench:
+       seven searches with the comparator's reference stepped by 0.6 mV across a code boundary, each
+       judged against the nearest code of a normal-mode staircase), with the planted fault
+       ``half_unit_steering``.
    * - R2
      - With a NAND SR latch behind the pMOS-input StrongARM, both outputs go high during the
        StrongARM's reset and the decision is lost before the logic reads it at CLKD.
      - high
      - NOR SR latch in ``bx_comparator``, which holds through the reset.
-     - Comparator bench (both signs, read 30 ns after the strobe and again just before the next
-       strobe), row comparator_decisions; column bench trims the column.
+     - Comparator bench (both signs, read at the CLKD edge), row comparator_decisions; column bench
+       trims the column.
    * - R3
      - With the pair's gates at VSS the pair's V_SD falls to 0.02 to 0.05 V at sf, 0.9 V, 0 C, the
        pair leaves saturation and A0 drops toward 50 dB.
@@ -45,9 +49,10 @@ it. A row whose covering test is not built yet says so, and its test stands in `
      - The DAC corrects a current offset through gmb, which falls with temperature, so a 24 mV
        correction made at 25 C is 3.6 to 4.8 mV off at 85 C. The corner rows carry no mismatch.
      - medium
-     - Unit current from a bulk-driven replica transconductor driven by a resistor fraction of
-       VREF - VBASE. Still open: the first cut copies the bias mirror.
-     - Not built yet (pending ``dac-replica`` and ``drift-sweep``).
+     - Unit current from a bulk-driven replica transconductor in ``bx_trim_dac``, at the pair's
+       current density, driven by a kit-resistor fraction of VREF - VBASE.
+     - Row dac_lsb at every corner; ``make drift`` (20 seeds trimmed at 25 C and 1.0 V on fs and ss,
+       run at fs, 85 C, 0.9 V and ss, 0 C, 0.9 V), recorded in ``doc/drift.md``.
    * - R6
      - Every reset returns OUT to VBASE, so a wake measured as "OUT stays in the band" never ends,
        and the first valid sample comes 750 to 800 ns after release.
@@ -88,3 +93,118 @@ it. A row whose covering test is not built yet says so, and its test stands in `
        so the logic stays in reset for two CLKD edges after its supply returns. A PD pulse is
        required after power-on.
      - Row ctrl_wake_reset (pd bench: one wake with the logic as kit gates behind the header).
+   * - C1
+     - The DAC's nMOS steering switches, gates at VDD, starve the 16- and 8-unit groups into boost
+       node A at ss, 0.9 V, 0 C, so the DAC adds -14 mV at mid code and a code fused at 1.0 V does
+       not hold at 0.9 V.
+     - high
+     - pMOS steering switches sized by bit weight.
+     - Rows dac_lsb, dac_dnl, dac_monotonic, dac_range_low and dac_range_high (DAC bench, 32 codes at
+       count 0 in compute) at every corner; row function at ss.
+   * - C2
+     - Boost node A is pinned by the second stage's gate voltage while B follows the load, and the
+       second stage's drain follows VDD, so the untrimmed offset moves from -2 mV at ss to +10 mV
+       at ff.
+     - high
+     - The second stage is cascoded from a two-diode bias, so its drain sits one gate voltage above
+       ground, as the load's drains do, at every supply.
+     - Rows offset_untrimmed (7 mV) and offset_untrimmed_aim (5 mV, stretch): zero bench at mid code
+       without mismatch at every corner; row function.
+   * - C3
+     - The reset switch's channel charge puts +2.5 to +4.9 mV on OUT when RST opens.
+     - high
+     - A half-size dummy on SUM in ``bx_readout``, driven by the complement of RST.
+     - As C2.
+   * - C4
+     - Kickback from the StrongARM adds 2 to 6 mV to the decision when OUT and VBASE are driven
+       through their real impedances, and the old comparator bench drove both through equal rppd.
+     - high
+     - A preamplifier with cascoded outputs ahead of a cascoded StrongARM, on only in trim mode.
+     - Comparator bench with the real read-out on INP and the column's VBASE network on INN: rows
+       comparator_decisions and comparator_kickback (stretch, 1 mV); comparator offset bench, row
+       comparator_offset (sigma of 20 samples, 2.0 mV); row zero_error.
+   * - C5
+     - CLKD samples CMP 3.5 ns after the decision is ready at ff, a late decision leaves the last
+       cycle's result in the latch, and one nor2_2 drives every clock pin of the logic.
+     - high
+     - The comparator gives BUSY until it has decided, and ``bx_phase`` holds CLKD until at least
+       5 ns after BUSY falls. CLKD is buffered, and the comparator's latch is cleared whenever it
+       is not enabled, so no bench sets it with a .nodeset.
+     - Row comparator_ready (at least 5 ns at every corner), with CLKD loaded as the logic loads it.
+   * - C6
+     - With the EVAL device at the output end of the NAND3 stack, a row with weight 1 and
+       activation 0 shares the plate's charge with the stack when EVAL rises, and OUT moves 1.7 mV
+       near the sample at ss.
+     - medium
+     - EVAL device at the ground end of the stack.
+     - Rows function and mac_error at ss.
+   * - C7
+     - Static figures were sampled 740 ns after PD was released, before the column had settled.
+     - medium
+     - Every bench of a static figure samples at least 1 us after release. The mac bench prints the
+       fitted offset and gain error.
+     - Column, zero and mac benches (offset_mv and gain_error_pct printed by the mac bench).
+   * - C8
+     - Wake was 657 to 683 ns at four corners, because the bias settled 350 to 450 ns after PD fell.
+     - high
+     - NB stays on its mirror gates in power-down, and a one-shot boost sinks extra current from PB
+       and VPB for about 100 ns after PD falls. No current is held in power-down.
+     - Rows wake, wake_fast (stretch) and pd_current.
+   * - C9
+     - The loop bench loaded OUT with 5 fF for the comparator and replaced the DAC by a stand-in at
+       another operating point.
+     - medium
+     - The loop and noise benches use the real ``bx_comparator`` and ``bx_trim_dac`` at mid code.
+     - Rows phase_margin and readout_phase_margin, row noise (stretch).
+   * - C10
+     - At count 16 SUM dips to 89 mV and the pair's source-well forward bias reaches 383 mV, and the
+       junction's charge at ff and fs, 85 C, was not measured.
+     - medium
+     - The mac bench prints SUM's minimum and the peak forward bias at every corner.
+     - Mac bench (sum_min_mv, fwd_peak_mv). The charge lost through the junction is not isolated by
+       any bench (pending ``junction-charge``).
+   * - C11
+     - SELECT rose at the instant TRIM_MODE fell, and the co-simulated logic lost one TRIM bit's
+       edge on some mismatch draws, so the DAC ran a code other than TRIM_CODE.
+     - high
+     - The tester drives the fused code a clock before TRIM_MODE falls, as the trim procedure says,
+       and benches change the TRIM pins one bit at a time.
+     - Row trim_handoff (zero bench, 20 samples); the column bench counts a DAC code other than
+       TRIM_CODE as an error. The lost edge is kept in ``doc/failures.md``.
+   * - C12
+     - The comparator read "high" 6 mV below its threshold on one CI sample, and one further draw
+       stopped the zero bench with "timestep too small".
+     - high
+     - As C4 for the first. The second is searched for by ``make zero-seeds``, outside CI.
+     - Row comparator_offset; ``make zero-seeds``, recorded in ``doc/zero_seeds.md``.
+   * - D1
+     - VPB carries 2.7 pF and is pulled from VDD by 1 uA, so a die far from mid code is 0.9 step off
+       at the first samples after wake, which a wake bench at mid code cannot see.
+     - high
+     - The boost of C8 also drives VPB, and the replica DAC puts far less gate on VPB.
+     - Rows wake_code0 and wake_code31 at every corner.
+   * - D2
+     - Holding PB in power-down costs about 2 uA, and each kit cell added on VDD costs 5 to 18 nA at
+       ff, 85 C.
+     - high
+     - A one-shot boost with no hold. The pd bench contains every cell on VDD.
+     - Rows pd_current and wake.
+   * - D3
+     - A drift run at tt cannot fail, while at fs, 85 C, 0.9 V a correction of 12 mV with the
+       unfavourable sign passes 0.4 step.
+     - high
+     - The replica transconductor of R5, and a drift record at fs and ss.
+     - ``make drift``, recorded in ``doc/drift.md``.
+   * - D4
+     - A read-back decoded against VBASE misreads a weight on a die whose offset before trim is over
+       half a step.
+     - high
+     - Each one-hot sample is decoded against a count-0 sample taken after the same wake.
+     - Row function; one mismatch seed with a large offset, recorded in ``doc/readback_seed.md``.
+   * - D5
+     - The planned rows at five corners, the faults, the model and the flow push CI toward 40
+       minutes.
+     - medium
+     - New rows at tt only where the specification sets no corners, faults on short block benches,
+       bad inputs folded into the column run, one shared stimulus file for the column benches.
+     - The time of ``.ci/run``, stated in the README.

@@ -43,3 +43,38 @@ drift: build $(BUILD)/records/drift.toml
 	  --out $(BUILD)/signoff/drift 2>&1 | tee $(BUILD)/records/drift.log
 	$(PYTHON) scripts/drift_table.py $(BUILD)/signoff/drift/spec/values.csv \
 	  "signoff sim $(BUILD)/records/drift.toml mac --corner fs,ss,fs_trim,ss_trim" > doc/drift.md
+
+.PHONY: zero-seeds readback-seed
+ZERO_SEEDS ?= 40
+
+# more mismatch draws of the zero bench than CI runs, to find draws that stop the solver
+zero-seeds: build
+	{ echo "# Zero bench over more seeds"; echo; \
+	  echo "Run on $$(date -u +%Y-%m-%d) on the schematic, outside CI, by \`make zero-seeds\`: $(ZERO_SEEDS) mismatch"; \
+	  echo "samples of another draw than CI's (seed 2), at tt. A run that ngspice stopped is printed as such."; echo; \
+	  echo "    signoff sim signoff/betwixt.toml zero --corner tt --samples $(ZERO_SEEDS) --seed 2"; echo; echo '```'; \
+	  signoff sim signoff/betwixt.toml zero --corner tt --samples $(ZERO_SEEDS) --seed 2 \
+	    -j $(RECORD_JOBS) --out $(BUILD)/signoff/zero_seeds 2>&1; \
+	  echo '```'; } > doc/zero_seeds.md
+
+$(BUILD)/records/readback.toml: mk/records.mk
+	@mkdir -p $(@D)
+	printf '%s\n' 'include = "signoff/betwixt.toml"' \
+	  '[[spec]]' 'name = "readback_mismatch"' 'figure = "column.errors"' 'max = 0' 'samples = 8' \
+	  'corners = ["tt"]' 'reason = "the read-back decode of dies with a large offset before trim"' > $@
+
+# the whole column on the first eight mismatch draws of CI's zero bench, whose offsets before
+# trim are in its table, decoded against a count-0 sample of the same wake
+readback-seed: build $(BUILD)/records/readback.toml
+	{ echo "# Read-back under mismatch"; echo; \
+	  echo "Run on $$(date -u +%Y-%m-%d) on the schematic, outside CI, by \`make readback-seed\`: the column bench on the"; \
+	  echo "first eight mismatch samples at tt, then the zero bench on the same samples for their offsets before trim."; echo; \
+	  echo "    signoff sim $(BUILD)/records/readback.toml column --corner tt --samples 8"; \
+	  echo "    signoff sim signoff/betwixt.toml zero --corner tt --samples 8"; echo; echo '```'; \
+	  signoff sim $(BUILD)/records/readback.toml column --corner tt --samples 8 \
+	    -j $(RECORD_JOBS) --out $(BUILD)/signoff/readback 2>&1; \
+	  grep -H "^trim_code\|errors =" $(BUILD)/signoff/readback/spec/column/tt_sample_*/run.log; \
+	  signoff sim signoff/betwixt.toml zero --corner tt --samples 8 \
+	    -j $(RECORD_JOBS) --out $(BUILD)/signoff/readback_zero 2>&1; \
+	  cat $(BUILD)/signoff/readback_zero/spec/values.csv; \
+	  echo '```'; } > doc/readback_seed.md

@@ -191,7 +191,29 @@ def mac_count(code=MID_CODE, weights=0xFFFF, upset=GLITCH_COUNT):
     return vectors, expected, index + 1
 
 
-BENCHES = {"column": column, "startup": startup, "wake": wake, "supply": supply, "pd": pd, "zero": zero, "mac_trim": mac_trim, "mac_count": mac_count}
+ROUND_SEARCHES = 7
+ROUND_CYCLES = 8
+
+
+def round_case(codes=range(14, 19), searches=ROUND_SEARCHES):
+    """Wake, a staircase of codes in normal operation at count 0, then one search a reference level;
+    the deck moves the comparator's reference between searches."""
+    codes = list(codes)
+    vectors = Vectors(codes[0])
+    vectors.set(0.0, PD=1)
+    vectors.set(cycle(2, CHANGE), PD=0)
+    expected = []
+    for index, code in enumerate(codes):
+        vectors.code(cycle(5 + index, CHANGE), code)
+        expected.append((6 + index, 0))
+    start = 5 + len(codes)
+    for search in range(searches):
+        vectors.set(cycle(start + search * ROUND_CYCLES, CHANGE), TRIM_MODE=1)
+        vectors.set(cycle(start + search * ROUND_CYCLES + 7, CHANGE), TRIM_MODE=0)
+    return vectors, expected, start + searches * ROUND_CYCLES
+
+
+BENCHES = {"column": column, "startup": startup, "wake": wake, "supply": supply, "pd": pd, "zero": zero, "mac_trim": mac_trim, "mac_count": mac_count, "round": round_case}
 
 
 def write_file(path, vectors):

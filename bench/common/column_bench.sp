@@ -12,6 +12,3 @@ Xmacro VDD 0 IREF VREF VBASE CLK PD TRIM_MODE ACT0 ACT1 ACT2 ACT3 ACT4 ACT5 ACT6
 Xadc OUT 0 bench_adc_load
 Xpins VBENCH 0 SELECT VT4 VT3 VT2 VT1 VT0 TC4 TC3 TC2 TC1 TC0 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 bench_trim_pins
 
-* the comparator's output latch is only set by a strobe; start it in a defined state
-* so that the operating point does not sit at its balanced, current-drawing point
-.nodeset v(xmacro.xcolumn.xcomparator.q)=0

@@ -46,13 +46,18 @@ Every column bench stopped with "Timestep too small" at the first bit-line edge 
 relative tolerance the same benches run through. The bench reference current also moved from a
 95 Mohm kit resistor to a pMOS mirror on its own rail, after the pd bench stopped at ff on that node.
 
-## Read-back before trim at ff and ss (open)
+## Read-back before trim at ff and ss
 
 The full sign-off run (`signoff run signoff/betwixt.toml`) decoded the one-hot read-back one count
-high at ff and one count low at ss, while every popcount after trim was right. The untrimmed output
-at count 0 and mid code is +18 mV at ff, +9 mV at tt and -14 mV at ss. Most of it is the reset
-switch's channel charge, which lands on Cf as RST opens and is cancelled by the trim. A dummy switch
-or a smaller reset device must bring it under half a step before the corners close.
+high at ff and one count low at ss, while every popcount after trim was right. A read-out bench at
+count 0 and mid code (scratch, not committed) split the untrimmed offset into three parts. The static
+part followed the second stage's drain voltage, which tracks VDD (0.43 V at ss, 0.78 V at ff), while the
+load's drains sit near 0.3 V, so boost node A settled 4 to 12 mV away from the load's gate. The reset
+switch's channel charge added 1 to 5 mV, and the DAC's starved switches added -14 mV at ss. The second
+stage is now cascoded from a two-diode bias that puts its drain one gate voltage above ground, as the
+load's drains are. A half-size dummy driven by the complement takes back the switch's charge. The DAC's
+switches are the DAC's own repair. The read-back is also decoded against a count-0 sample taken after
+the same wake.
 
 ## Trimmed zero-count error under mismatch (open)
 
@@ -78,3 +83,46 @@ logic's header was a 4 um pMOS at minimum length, and in this kit the pMOS off-c
 channel length, while the nMOS off-current is lowest at minimum length. The header is now 2 x 0.5 um
 and the DAC's local inverters use minimum-length nMOS, which gives 161 nA
 (`signoff sim signoff/betwixt.toml pd --corner ff`).
+
+## Bias slow after power-down
+
+The wake bench at mid code took 657 to 683 ns at four corners, because the bias missed the first
+compute phase. Grounding the mirror gate line NBX in power-down was the larger cause. At each wake it
+shared its charge with NB, and the 1 uA bench current then took about 160 ns to restore NB, before PB
+could start to fall. NB now stays on every mirror gate in power-down, and a one-shot boost sinks extra
+current from PB and VPB for about 100 ns after PD falls. Two first versions of the boost were slower
+than no boost. A long 10 uA boost device put 1 pF on NB, and footer switches under the mirror devices
+drew channel charge from NB at wake. The boost device is now short, and the off device sits between
+the cascode and the mirror, so the mirror channels stay inverted through power-down. The read-out
+bench settles PB within 200 ns at every corner, and the power-down current of read-out, bias and DAC
+stays at 45 nA at ff (scratch bench).
+
+## Phase margin with slow transistors and fast passives
+
+The loop bench at the crossing of mos ss with res and cap at bcs (`make crossings`) gave 49.8 deg in
+reset against 59.9 deg at the locked ss corner, because the MIM compensation shrinks and the zero
+resistor drops. The zero resistor of the Miller branch went from 14 to 30 um of rppd, which gives 61.7
+deg there on the schematic and 59.7 deg on the extracted layout (signoff/readout.toml, corner ss_bcs).
+The corner is kept as a row of the read-out's own configuration.
+
+## A comparison in a bench redirected its output
+
+The column bench computed the fused code with `let code = code * 2 + (bit > level)`. In ngspice's
+control language `>` in a `let` line is an output redirection, so the line wrote a file and the code
+was wrong. Only the echoed code used it. The benches now use `gt` and `lt` in `let` lines.
+
+## Phase margin lost to coupling in the first layout
+
+The first extracted read-out gave 45.5 to 51.2 deg in reset against 67.5 deg on the schematic at tt
+(`signoff run signoff/readout.toml`). Metal3 tracks of BSTA and BSTB ran side by side to spines at the
+far edge and coupled 21 fF, and the spines of the current-buffer nodes X and Y coupled 23 fF. The spines
+now sit beside their terminals, the high-impedance nets get an empty track beside them, and the pair
+row sits next to the load row. The extracted loop gives 69 to 77 deg at tt, ss and ff.
+
+## Wide-line spaces that the kit's deck passes
+
+A case drawn for the project's rule script showed that the kit's KLayout deck reports no M2.e for two
+0.5 um Metal2 lines 0.23 um apart and no M5.f for two 12 um plates 0.59 um apart, while it reports a
+wide line beside a narrow one. The first version of `scripts/layout_rules.py` measured the same way
+and had the same gap. It now measures every space at which one side is wide, and it runs on the drawn
+core in `make test`.
