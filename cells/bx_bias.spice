@@ -57,7 +57,7 @@ XMBB1 BA1 DLB BB1 VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.
 XMBC1 BB1 NB BF VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; short, to keep gate off NB
 XMBA2 VPB PDB BA2 VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMBB2 BA2 DLB BB2 VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMBC2 BB2 NB BF VSS sg13_lv_nmos w=3u l=0.5u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMBC2 BB2 NB BF VSS sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; VPB carries little gate now, so its boost is a third of PB's
 XMBF BF PDB VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=2.04p ps=13.36u pd=13.36u
 
 .ends bx_bias

@@ -32,8 +32,14 @@ XNST STROBE GB TMB PD CLKD VDD VSS sg13g2_nor4_2
 XMW1P W1 BUSY VDD VDD sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMW1N W1 BUSY VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XCW1 W1 VSS cap_cmim w=4u l=4u
-XMW2N HOLD W1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMW2P HOLD W1 VDD VDD sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMW2N W2 W1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMW2P W2 W1 VDD VDD sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* two more stages square the slow ramp of W1: a slow HOLD inside the CLKD-STROBE loop made
+* ngspice stop with "timestep too small" as the loop regenerated
+XMW3N W3 W2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMW3P W3 W2 VDD VDD sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMW4N HOLD W3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMW4P HOLD W3 VDD VDD sg13_lv_pmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * CLKD waits for HOLD while the comparator is strobed
 * PD is left out, so CLKD stays high through power-down and the release of PD brings no

@@ -37,7 +37,7 @@ MBB1  n BA1  DLB  BB1  VSS   1     0.13 1
 MBC1  n BB1  NB   BF   VSS   2     0.5  1
 MBA2  n VPB  PDB  BA2  VSS   1     0.13 1
 MBB2  n BA2  DLB  BB2  VSS   1     0.13 1
-MBC2  n BB2  NB   BF   VSS   3     0.5  1
+MBC2  n BB2  NB   BF   VSS   1     0.5  1
 MBF   n BF   PDB  VSS  VSS   3     0.13 2
 MT    p T    PB   VDD  VDD   4     2    5
 M1    p BSTA VG   T    SUM   4     1    4

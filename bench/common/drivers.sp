@@ -50,6 +50,8 @@ Ibias RBIAS VSS dc 1u
 XMref RBIAS RBIAS IRAIL IRAIL sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMout IREF RBIAS IRAIL IRAIL sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XCbias RBIAS IRAIL cap_cmim w=25u l=25u
+* pin and wire of the reference current; without it the pd bench stopped at ff on RBIAS
+XCiref IREF VSS cparasitic c=20f
 Vvref VREF_SOURCE VSS 0.5
 XRvref VREF_SOURCE VREF VSS rppd w=4u l=1.5u
 Vvbase VBASE_SOURCE VSS 0.25
