@@ -18,7 +18,7 @@ run
 * summing-node dip and forward bias of the pair's source-well junctions while counting
 let tail = v(xmacro.xcolumn.xreadout.xota.t)
 let forward = max(tail - v(xmacro.xcolumn.sum), tail - v(vbase))
-meas tran sum_min min v(xmacro.xcolumn.sum) from=2.2u to=9.6u
+meas tran sum_min min v(xmacro.xcolumn.sum) from=2.2u
 let counting = time gt 2.2u
 let fwd_peak_mv = 1000 * vecmax(forward * counting)
 let sum_min_mv = 1000 * sum_min

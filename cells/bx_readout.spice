@@ -3,7 +3,9 @@
 Xbias VDD VSS IREF PD VBASE PDB PB NS VG VPB bx_bias
 Xota VDD VSS PDB PB NS VG VBASE SUM OUT BSTA BSTB bx_ota
 
-* feedback capacitor, 440 fF, same perimeter share as the unit
+* feedback capacitor, 17 units of Cu, 419 fF
+* The drawn array adds about 21.6 fF of wiring between SUM and FB, so no eighteenth unit is
+* placed and Cf comes to 440 fF once extracted.
 XCF1 SUM FB cap_cmim w=4u l=4u
 XCF2 SUM FB cap_cmim w=4u l=4u
 XCF3 SUM FB cap_cmim w=4u l=4u
@@ -21,7 +23,6 @@ XCF14 SUM FB cap_cmim w=4u l=4u
 XCF15 SUM FB cap_cmim w=4u l=4u
 XCF16 SUM FB cap_cmim w=4u l=4u
 XCF17 SUM FB cap_cmim w=4u l=4u
-XCF18 SUM FB cap_cmim w=3.7u l=3.7u
 
 * reset switch and power-down clamp
 XMRS SUM RST FB VSS sg13_lv_nmos w=1.5u l=0.3u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; gate 0 and source near 0.25 V keep it shut when hot

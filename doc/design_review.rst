@@ -82,8 +82,10 @@ says so, and its test stands in ``signoff/pending``.
      - A single square Cf has a perimeter share of 0.6% against 2.6% for Cu, so Cu/Cf moves by
        0.27% at the cap corners.
      - medium
-     - Cf is 17 units of 4 x 4 um and one of 3.70 x 3.70 um.
-     - Row mac_error at ff (cap bcs) and ss (cap wcs).
+     - Cf is 17 units of 4 x 4 um. The drawn array's 21.6 fF of wiring between SUM and FB takes the
+       place of the planned 3.70 x 3.70 um unit, so the perimeter share holds for 95% of Cf and the
+       ratio moves about 0.5% at the cap corners.
+     - Row mac_error at ff (cap bcs) and ss (cap wcs), on the extracted read-out.
    * - S1
      - The trim logic's reset synchroniser sat behind the header. When PD falls the reset request
        is gone while the two flops come up unpowered and random, so the logic can leave reset at

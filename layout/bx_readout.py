@@ -83,8 +83,10 @@ CM1 OUT X   10 10
 CM2 OUT CZ  22 22
 """
 
-FEEDBACK_UNITS = 18
-FEEDBACK_SMALL = 3.7
+# 17 units, and the eighteenth place of the array left empty: the array's own wiring between SUM
+# and FB (about 21.6 fF extracted) takes the place of the 3.7 um unit of the schematic's first cut
+FEEDBACK_UNITS = 17
+FEEDBACK_PLACES = 18
 
 # rows from the bottom: type, then segments of well net and units
 # A unit is a device with all its fingers, DEVICE:N for N of its fingers, or dummy:L:W.
@@ -265,9 +267,11 @@ def place_feedback(x, y):
             cx = x0 + column * pitch + unit / 2
             cy = y0 + row * pitch + unit / 2
             if 0 < row < rows - 1 and 0 < column < columns - 1:
-                size = FEEDBACK_SMALL if index == FEEDBACK_UNITS - 1 else unit
                 index += 1
-                place_cap(size, size, cx - size / 2, cy - size / 2)
+                if index <= FEEDBACK_UNITS:
+                    place_cap(unit, unit, cx - unit / 2, cy - unit / 2)
+                else:
+                    box("TopMetal1", cx - 0.82, cy - 0.82, cx + 0.82, cy + 0.82)
                 if column < columns - 2:
                     box("TopMetal1", cx, cy - 0.82, cx + pitch, cy + 0.82)
                 if row < rows - 2:
@@ -282,8 +286,8 @@ def place_feedback(x, y):
                 side = -1 if row == 0 else 1
                 box("TopMetal1", cx - 0.82, cy, cx + 0.82, cy + side * (unit / 2 + 1.63))
                 square("TopVia1", cx, cy + side * (unit / 2 + 1.0), 0.42)
-    if index != FEEDBACK_UNITS:
-        raise RuntimeError(f"feedback array holds {index} units")
+    if index != FEEDBACK_PLACES:
+        raise RuntimeError(f"feedback array has {index} places")
     right = x0 + (columns - 1) * pitch + unit
     high = y0 + (rows - 1) * pitch + unit
     box("Metal5", x0 - 2.0, y0 - 2.0, right + 2.0, high + 2.0)

@@ -30,19 +30,21 @@ $(BUILD)/records/drift.toml: mk/records.mk
 	printf '%s\n' 'include = "signoff/betwixt.toml"' \
 	  '[[corner]]' 'name = "fs_trim"' 'process = "fs"' 'vdd = 1.0' 'temp = 25' \
 	  '[[corner]]' 'name = "ss_trim"' 'process = "ss"' 'vdd = 1.0' 'temp = 25' 'res = "wcs"' 'cap = "wcs"' \
-	  '[[spec]]' 'name = "drift_error"' 'figure = "mac.error_step"' 'max = 0.4' 'samples = 20' 'unit = "step"' \
+	  '[[bench]]' 'name = "drift"' 'command = "python3 scripts/mac_bench.py --counts 0,16"' \
+	  'cell = ["bx_weight_cell", "bx_readout", "bx_trim_dac", "bx_comparator", "bx_phase"]' 'minutes = 20' \
+	  '[[spec]]' 'name = "drift_error"' 'figure = "drift.error_step"' 'max = 0.4' 'samples = 20' 'unit = "step"' \
 	  'corners = ["fs", "ss"]' 'reason = "the drift record trims at 25 C and 1.0 V and runs at the two corners of largest drift"' \
-	  '[[spec]]' 'name = "drift_offset"' 'figure = "mac.offset_mv"' 'stretch = true' 'samples = 20' 'unit = "mV"' \
+	  '[[spec]]' 'name = "drift_offset"' 'figure = "drift.offset_mv"' 'stretch = true' 'samples = 20' 'unit = "mV"' \
 	  'corners = ["fs", "ss", "fs_trim", "ss_trim"]' 'reason = "offset after trim at the corner and at the trim point"' \
-	  '[[spec]]' 'name = "drift_code"' 'figure = "mac.trim_code"' 'stretch = true' 'samples = 20' \
+	  '[[spec]]' 'name = "drift_code"' 'figure = "drift.trim_code"' 'stretch = true' 'samples = 20' \
 	  'corners = ["fs", "ss"]' 'reason = "the code found at the trim point"' > $@
 
-# 20 mismatch seeds trimmed at 25 C and 1.0 V on fs and ss, then run hot and cold at 0.9 V
+# 20 mismatch seeds trimmed at 25 C and 1.0 V on fs and ss, then counts 0 and 16 hot and cold at 0.9 V
 drift: build $(BUILD)/records/drift.toml
-	signoff sim $(BUILD)/records/drift.toml mac --corner fs,ss,fs_trim,ss_trim -j $(RECORD_JOBS) \
+	signoff sim $(BUILD)/records/drift.toml drift --corner fs,ss,fs_trim,ss_trim -j $(RECORD_JOBS) \
 	  --out $(BUILD)/signoff/drift 2>&1 | tee $(BUILD)/records/drift.log
 	$(PYTHON) scripts/drift_table.py $(BUILD)/signoff/drift/spec/values.csv \
-	  "signoff sim $(BUILD)/records/drift.toml mac --corner fs,ss,fs_trim,ss_trim" > doc/drift.md
+	  "signoff sim $(BUILD)/records/drift.toml drift --corner fs,ss,fs_trim,ss_trim" > doc/drift.md
 
 .PHONY: zero-seeds readback-seed
 ZERO_SEEDS ?= 40

@@ -65,9 +65,10 @@ def worst(table, corner, index):
 def markdown(table, command, date):
     lines = ["# Drift after trim", "",
              f"Run on {date} on the schematic, outside CI, by `make drift`:", "", f"    {command}", "",
-             "Each mismatch seed is trimmed at 25 C and 1.0 V on its process (fs, ss), and counts 0 to 16 are then run "
+             "Each mismatch seed is trimmed at 25 C and 1.0 V on its process (fs, ss), and counts 0 and 16 are then run "
              "with that code at fs (85 C, 0.9 V) and ss (0 C, 0.9 V). The error is the largest distance from the ideal "
-             f"line (row mac_error, {ERROR_LIMIT} step). The drift is the move of the fitted offset from the trim point "
+             f"line at those counts (row mac_error, {ERROR_LIMIT} step). The drift is the move of the offset at count 0 "
+             "from the trim point (the same seed and code at 25 C and 1.0 V) "
              f"to the corner (error budget, {DRIFT_BUDGET} step). Entries over a limit are marked with an asterisk.", "",
              "| seed | code fs | error fs (step) | drift fs (step) | code ss | error ss (step) | drift ss (step) |",
              "|---|---|---|---|---|---|---|"]

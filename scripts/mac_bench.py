@@ -21,9 +21,9 @@ class BenchError(Exception):
     pass
 
 
-def error_step(samples):
+def error_step(samples, counts=range(COUNTS)):
     """Largest distance from the ideal line VBASE + 28 mV x count, in steps. samples: {count: (out, base)}."""
-    missing = [count for count in range(COUNTS) if count not in samples]
+    missing = [count for count in counts if count not in samples]
     if missing:
         raise BenchError(f"no sample for counts {missing}")
     return max(abs(out - base - count * STEP) for count, (out, base) in samples.items()) / STEP
@@ -93,8 +93,29 @@ def inline(path, folder):
     return lines
 
 
-def simulate(name, header, deck, folder):
+def run_length(lines, last):
+    """The count deck's stop time and last sample set for a schedule that ends at clock index LAST."""
+    text = "\n".join(lines)
+    text, stops = re.subn(r"(?m)^\.tran 1n \S+$", f".tran 1n {(last + 1) * 400}n", text)
+    text, loops = re.subn(r"(?m)^while sample <= \d+$", f"while sample <= {last}", text)
+    if stops != 1 or loops != 1:
+        raise BenchError("count deck has no single .tran and sample loop to set")
+    return text.splitlines()
+
+
+def extracted_names(lines, netlist):
+    """Inner nets of a drawn block are flat in its extracted netlist (xota.t becomes xota_t)."""
+    flat = set(re.findall(r"\b(x\w+)_(\w+)\b", netlist))
+    def rename(match):
+        return f"{match[1]}_{match[2]}" if (match[1], match[2]) in flat else match[0]
+    return [re.sub(r"(?<=xreadout\.)(x\w+)\.(\w+)", rename, line) for line in lines]
+
+
+def simulate(name, header, deck, folder, last=None):
     lines = inline(ROOT / "bench" / deck, folder)
+    lines = extracted_names(lines, Path(os.environ["SIGNOFF_NETLIST"]).read_text())
+    if last is not None:
+        lines = run_length(lines, last)
     text = "\n".join([lines[0], header, f".include {os.environ['SIGNOFF_NETLIST']}",
                       f".include {os.environ['PDK_ROOT']}/{KIT_CELLS}"] + [line for line in lines[1:] if line.strip().lower() != ".end"] + [".end", ""])
     (folder / f"{name}.sp").write_text(text)
@@ -106,7 +127,12 @@ def simulate(name, header, deck, folder):
     return output
 
 
-def main():
+def main(argv):
+    counts = range(COUNTS)
+    if argv[1:2] == ["--counts"] and len(argv) == 3:
+        counts = [int(count) for count in argv[2].split(",")]
+    elif len(argv) > 1:
+        raise BenchError("usage: mac_bench.py [--counts 0,16]")
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
 
@@ -114,11 +140,12 @@ def main():
     stimulus.write_file(folder / "mac_trim.vec", vectors)
     code = read_code(simulate("mac_trim", trim_header(header), "mac_trim.sp", folder))
 
-    vectors, schedule, _ = stimulus.mac_count(code)
+    upset = stimulus.GLITCH_COUNT if list(counts) == list(range(COUNTS)) else None
+    vectors, schedule, _ = stimulus.mac_count(code, upset=upset, counts=counts)
     stimulus.write_file(folder / "mac_count.vec", vectors)
-    output = simulate("mac_count", header, "mac_count.sp", folder)
+    output = simulate("mac_count", header, "mac_count.sp", folder, last=schedule[-1][0])
     samples = read_samples(output, schedule)
-    error = error_step(samples)
+    error = error_step(samples, counts)
     junction = read_figures(output, ["sum_min_mv", "fwd_peak_mv"])
     for count in sorted(samples):
         out, base = samples[count]
@@ -134,7 +161,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
-    except (BenchError, KeyError, OSError) as error:
+        main(sys.argv)
+    except (BenchError, KeyError, OSError, ValueError) as error:
         print(f"mac bench failed: {error}", file=sys.stderr)
         sys.exit(1)

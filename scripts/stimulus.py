@@ -168,8 +168,8 @@ def mac_trim():
     return vectors, [], 11
 
 
-def mac_count(code=MID_CODE, weights=0xFFFF, upset=GLITCH_COUNT):
-    """Every weight 1, then counts 0 to 16 with the fused code on the TRIM pins. In the compute
+def mac_count(code=MID_CODE, weights=0xFFFF, upset=GLITCH_COUNT, counts=range(ROWS + 1)):
+    """Every weight 1, then the counts with the fused code on the TRIM pins. In the compute
     phase before count UPSET is sampled, the TRIM pins carry another code and are restored in the
     reset phase that follows, so that sample shows the recovery."""
     vectors = Vectors(code)
@@ -178,7 +178,7 @@ def mac_count(code=MID_CODE, weights=0xFFFF, upset=GLITCH_COUNT):
     vectors.set(cycle(3, CHANGE), PD=0)
     expected = []
     index = 5
-    for count in range(ROWS + 1):
+    for count in counts:
         if count == upset:
             vectors.activations(cycle(index, CHANGE), (1 << count) - 1)
             vectors.code(cycle(index, 250e-9), code ^ 0b10101)

@@ -64,6 +64,36 @@ class Reading(unittest.TestCase):
             mac_bench.read_figures("sum_min_mv = 8.9e+01\n", ["sum_min_mv", "fwd_peak_mv"])
 
 
+class Counts(unittest.TestCase):
+    def test_chosen_counts_only(self):
+        samples = {0: (BASE + 0.0028, BASE), 16: (BASE + 16 * STEP, BASE)}
+        self.assertAlmostEqual(mac_bench.error_step(samples, [0, 16]), 0.1, places=6)
+
+    def test_chosen_count_missing_fails(self):
+        with self.assertRaises(mac_bench.BenchError):
+            mac_bench.error_step({0: (BASE, BASE)}, [0, 16])
+
+    def test_run_length(self):
+        lines = ["title", ".tran 1n 9.6u", "while sample <= 23", ".end"]
+        self.assertEqual(mac_bench.run_length(lines, 7), ["title", ".tran 1n 3200n", "while sample <= 7", ".end"])
+
+    def test_run_length_needs_both_lines(self):
+        with self.assertRaises(mac_bench.BenchError):
+            mac_bench.run_length(["title", ".tran 1n 9.6u", ".end"], 7)
+
+
+class Probes(unittest.TestCase):
+    def test_flat_name_in_extracted_netlist(self):
+        lines = ["let tail = v(xmacro.xcolumn.xreadout.xota.t)"]
+        netlist = ".subckt bx_readout VDD\nX1 xota_t vg BSTB VBASE sg13_lv_pmos\n.ends\n"
+        self.assertEqual(mac_bench.extracted_names(lines, netlist), ["let tail = v(xmacro.xcolumn.xreadout.xota_t)"])
+
+    def test_schematic_name_kept(self):
+        lines = ["let tail = v(xmacro.xcolumn.xreadout.xota.t)"]
+        netlist = ".subckt bx_readout VDD\nXota VDD VSS PDB bx_ota\n.ends\n"
+        self.assertEqual(mac_bench.extracted_names(lines, netlist), lines)
+
+
 class Fit(unittest.TestCase):
     def test_ideal_line(self):
         offset, gain = mac_bench.fit_line(ideal())

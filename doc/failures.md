@@ -126,3 +126,12 @@ A case drawn for the project's rule script showed that the kit's KLayout deck re
 wide line beside a narrow one. The first version of `scripts/layout_rules.py` measured the same way
 and had the same gap. It now measures every space at which one side is wide, and it runs on the drawn
 core in `make test`.
+
+## Gain error of the extracted read-out
+
+With the read-out simulated from its layout, the mac bench at tt gave a gain error of -5.1% and 0.75
+step against -0.24% on the schematic (`signoff sim signoff/betwixt.toml mac --corner tt`). The
+extracted netlist holds 21.6 fF between SUM and FB, mostly the Metal5 plate that all of Cf's bottom
+plates share, under the TopMetal1 straps of SUM. That is 4.9% of Cf. The 3.7 um unit (21.1 fF) is no
+longer placed, so Cf is 17 units plus the array's own wiring. The wiring does not follow the MIM corner,
+so Cu/Cf moves by about 0.5% at the cap corners, against 0.27% with the full unit array.
