@@ -11,7 +11,7 @@ Xclk CLK CLK_SOURCE VBENCH 0 sg13g2_buf_4
 .model stimulus d_source(input_file="mac_count.vec")
 
 .tran 1n 9.6u
-.save v(out) v(vbase) v(xmacro.xcolumn.sum) v(xmacro.xcolumn.xreadout.xota.t)
+.save v(out) v(vbase) v(xmacro.xcolumn.sum) v(xmacro.xcolumn.xreadout.xota.t) v(xmacro.xcolumn.bsta) v(xmacro.xcolumn.xreadout.vg)
 .control
 run
 
@@ -24,6 +24,9 @@ let fwd_peak_mv = 1000 * vecmax(forward * counting)
 let sum_min_mv = 1000 * sum_min
 print sum_min_mv
 print fwd_peak_mv
+
+* node voltages of the pair's SUM-side device, for the junction run
+wrdata pair_nodes.txt v(xmacro.xcolumn.xreadout.xota.t) v(xmacro.xcolumn.sum) v(xmacro.xcolumn.bsta) v(xmacro.xcolumn.xreadout.vg)
 
 let sample = 6
 while sample <= 23

@@ -162,9 +162,11 @@ says so, and its test stands in ``signoff/pending``.
      - At count 16 SUM dips to 89 mV and the pair's source-well forward bias reaches 383 mV, and the
        junction's charge at ff and fs, 85 C, was not measured.
      - medium
-     - The mac bench prints SUM's minimum and the peak forward bias at every corner.
-     - Mac bench (sum_min_mv, fwd_peak_mv). The charge lost through the junction is not isolated by
-       any bench (pending ``junction-charge``).
+     - The mac bench prints SUM's minimum and the peak forward bias at every corner, and replays the
+       node voltages of count 16's compute phase on a copy of the pair's SUM-side device to integrate
+       the charge its bulk carries into SUM.
+     - Row junction_charge (0.02 step at ff and fs), still missed at fs (pending): the plate fall is
+       not slowed yet.
    * - C11
      - SELECT rose at the instant TRIM_MODE fell, and the co-simulated logic lost one TRIM bit's
        edge on some mismatch draws, so the DAC ran a code other than TRIM_CODE.

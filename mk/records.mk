@@ -16,7 +16,7 @@ $(BUILD)/records/crossings.toml: mk/records.mk
 # slow and cold, fast and hot at low supply, passives against transistors
 crossings: build $(BUILD)/records/crossings.toml
 	{ echo "# Corner crossings"; echo; \
-	  echo "Run on $$(date -u +%Y-%m-%d) on the schematic, outside CI, by \`make crossings\`:"; echo; \
+	  echo "Run on $$(date -u +%Y-%m-%d) with the read-out extracted and the other blocks from their schematics, outside CI, by \`make crossings\`:"; echo; \
 	  echo "    signoff sim $(BUILD)/records/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS)"; echo; \
 	  echo "ff_low is ff at 0.9 V and 85 C with bcs passives, ss_bcs is ss at 0.9 V and 0 C with bcs passives, ff_wcs is"; \
 	  echo "ff at 1.1 V and 85 C with wcs passives; ss is the locked slow and cold corner. Rows missed here are listed as"; \
@@ -52,7 +52,7 @@ ZERO_SEEDS ?= 40
 # more mismatch draws of the zero bench than CI runs, to find draws that stop the solver
 zero-seeds: build
 	{ echo "# Zero bench over more seeds"; echo; \
-	  echo "Run on $$(date -u +%Y-%m-%d) on the schematic, outside CI, by \`make zero-seeds\`: $(ZERO_SEEDS) mismatch"; \
+	  echo "Run on $$(date -u +%Y-%m-%d) with the read-out extracted and the other blocks from their schematics, outside CI, by \`make zero-seeds\`: $(ZERO_SEEDS) mismatch"; \
 	  echo "samples of another draw than CI's (seed 2), at tt. A run that ngspice stopped is printed as such."; echo; \
 	  echo "    signoff sim signoff/betwixt.toml zero --corner tt --samples $(ZERO_SEEDS) --seed 2"; echo; echo '```'; \
 	  signoff sim signoff/betwixt.toml zero --corner tt --samples $(ZERO_SEEDS) --seed 2 \
@@ -69,7 +69,7 @@ $(BUILD)/records/readback.toml: mk/records.mk
 # trim are in its table, decoded against a count-0 sample of the same wake
 readback-seed: build $(BUILD)/records/readback.toml
 	{ echo "# Read-back under mismatch"; echo; \
-	  echo "Run on $$(date -u +%Y-%m-%d) on the schematic, outside CI, by \`make readback-seed\`: the column bench on the"; \
+	  echo "Run on $$(date -u +%Y-%m-%d) with the read-out extracted and the other blocks from their schematics, outside CI, by \`make readback-seed\`: the column bench on the"; \
 	  echo "first eight mismatch samples at tt, then the zero bench on the same samples for their offsets before trim."; echo; \
 	  echo "    signoff sim $(BUILD)/records/readback.toml column --corner tt --samples 8"; \
 	  echo "    signoff sim signoff/betwixt.toml zero --corner tt --samples 8"; echo; echo '```'; \

@@ -64,7 +64,8 @@ def worst(table, corner, index):
 
 def markdown(table, command, date):
     lines = ["# Drift after trim", "",
-             f"Run on {date} on the schematic, outside CI, by `make drift`:", "", f"    {command}", "",
+             f"Run on {date} with the read-out extracted and the other blocks from their schematics, outside CI, by "
+             "`make drift`:", "", f"    {command}", "",
              "Each mismatch seed is trimmed at 25 C and 1.0 V on its process (fs, ss), and counts 0 and 16 are then run "
              "with that code at fs (85 C, 0.9 V) and ss (0 C, 0.9 V). The error is the largest distance from the ideal "
              f"line at those counts (row mac_error, {ERROR_LIMIT} step). The drift is the move of the offset at count 0 "

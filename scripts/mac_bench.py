@@ -17,8 +17,37 @@ SAMPLE = re.compile(r"^sample (\d+) out (\S+) base (\S+)$", re.M)
 FIGURE = re.compile(r"^(\w+)\s+=\s+(\S+)", re.M)
 
 
+STEP_CHARGE = 24.64e-15 * 0.5
+PAIR_NODES = ("SOURCE", "BULK", "DRAIN", "GATE")
+
+
 class BenchError(Exception):
     pass
+
+
+def phase_sources(text, start, stop):
+    """PWL sources of the pair's nodes over one compute phase, from ngspice's wrdata columns
+    (time and value for each node), with time counted from START."""
+    rows = []
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise BenchError(f"unreadable node voltages: {line[:60]!r}") from None
+        if len(values) != 2 * len(PAIR_NODES):
+            raise BenchError(f"node voltages have {len(values)} columns, not {2 * len(PAIR_NODES)}")
+        if start <= values[0] <= stop:
+            rows.append([values[0] - start] + values[1::2])
+    if len(rows) < 2 or rows[0][0] > 1e-9 or rows[-1][0] < stop - start - 1e-9:
+        raise BenchError("node voltages do not cover the compute phase")
+    lines = []
+    for index, node in enumerate(PAIR_NODES, 1):
+        points = " ".join(f"{row[0]:.4e} {row[index]:.6f}" for row in rows)
+        lines.append(f"V{node.lower()} {node} 0 PWL({points})")
+    return "\n".join(lines) + "\n"
 
 
 def error_step(samples, counts=range(COUNTS)):
@@ -147,6 +176,13 @@ def main(argv):
     samples = read_samples(output, schedule)
     error = error_step(samples, counts)
     junction = read_figures(output, ["sum_min_mv", "fwd_peak_mv"])
+
+    # charge through the pair's source-well junction over the compute phase of the last count
+    last = schedule[-1][0]
+    sources = phase_sources((folder / "pair_nodes.txt").read_text(), (last * 400 - 200) * 1e-9, last * 400e-9)
+    (folder / "junction_sources.sp").write_text(sources)
+    charge = read_figures(simulate("junction", header, "junction.sp", folder), ["charge"])["charge"]
+    junction["junction_charge_step"] = abs(charge) / STEP_CHARGE
     for count in sorted(samples):
         out, base = samples[count]
         print(f"count {count}: out {out * 1e3:.2f} mV, error {(out - base - count * STEP) / STEP:+.3f} step")
@@ -155,7 +191,7 @@ def main(argv):
     print(f"offset_mv = {offset * 1e3:.3f}")
     print(f"gain_error_pct = {gain_error * 100:.3f}")
     for name, value in junction.items():
-        print(f"{name} = {value:.1f}")
+        print(f"{name} = {value:.4g}")
     print(f"error_step = {error:.4f}")
 
 

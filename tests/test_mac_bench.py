@@ -94,6 +94,30 @@ class Probes(unittest.TestCase):
         self.assertEqual(mac_bench.extracted_names(lines, netlist), lines)
 
 
+def node_rows(times, offset=0.0):
+    return "\n".join(" ".join(f"{time:.6e} {offset + value:.6f}" for value in (0.6, 0.25, 0.3, 0.1)) for time in times)
+
+
+class JunctionSources(unittest.TestCase):
+    def test_phase_cut_and_shifted(self):
+        text = node_rows([0.0, 1e-7, 2e-7, 3e-7, 4e-7])
+        sources = mac_bench.phase_sources(text, 2e-7, 4e-7).splitlines()
+        self.assertEqual(sources[0], "Vsource SOURCE 0 PWL(0.0000e+00 0.600000 1.0000e-07 0.600000 2.0000e-07 0.600000)")
+        self.assertEqual(sources[1].split()[:2], ["Vbulk", "BULK"])
+        self.assertIn("0.250000", sources[1])
+        self.assertIn("0.100000", sources[3])
+
+    def test_phase_not_covered_fails(self):
+        with self.assertRaises(mac_bench.BenchError):
+            mac_bench.phase_sources(node_rows([0.0, 1e-7]), 2e-7, 4e-7)
+
+    def test_garbled_rows_fail(self):
+        with self.assertRaises(mac_bench.BenchError):
+            mac_bench.phase_sources("0.0 0.6 0.0 nan-ish\n", 0.0, 1e-7)
+        with self.assertRaises(mac_bench.BenchError):
+            mac_bench.phase_sources("0.0 0.6 0.0 0.25\n1e-7 0.6 1e-7 0.25\n", 0.0, 1e-7)
+
+
 class Fit(unittest.TestCase):
     def test_ideal_line(self):
         offset, gain = mac_bench.fit_line(ideal())

@@ -9,9 +9,14 @@ not depend on transistor gain.
 
 The read-out is a bulk-driven three-stage Miller OTA with a triode-MOS gm-boost load, after the
 bulk-driven three-stage OTA of the Sakarya University Journal of Science 24(5), 2020 (sections 2 and
-3). A 5-bit current-steering DAC in the boost load cancels the read-out's offset. Its code is found
-once at production test by a binary search in SystemVerilog (`rtl/bx_ctrl.sv`), fused, and driven back
-on the TRIM pins. The column powers down between bursts with its weights kept.
+3). Its second stage is cascoded so that boost node A sits at the load's level at every supply, and
+the reset switch has a half-size dummy. A 5-bit current-steering DAC in the boost load cancels the
+read-out's offset. Its unit current comes from a bulk-driven replica of the input pair driven by a
+resistor fraction of VREF - VBASE, so that one code is a fixed voltage at OUT from 0 to 85 C. The code
+is found once at production test by a rounded binary search in SystemVerilog (`rtl/bx_ctrl.sv`) on a
+preamplified StrongARM comparator, fused, and driven back on the TRIM pins. The column powers down
+between bursts with its weights kept, and a one-shot boost brings the bias back within the first
+reset phase after wake.
 
 ```
  ACT[15:0] WL[15:0] BL BLB        VREF                         VBASE
@@ -35,37 +40,17 @@ on the TRIM pins. The column powers down between bursts with its weights kept.
 
 ## Results
 
-Every figure below comes from the schematic (transistor level, junction areas and estimated wire
-loads), simulated in ngspice by `signoff`. The run that made the table is named under it. Nothing is
-drawn or extracted yet, and no figure comes from a model.
+The read-out core (bias, OTA, Cf, reset switch and its dummy, PD clamp) is drawn from the kit's
+KLayout PCells by `layout/bx_readout.py`. It has no DRC error in the kit's deck and matches its
+schematic in LVS, and every bench of `signoff/betwixt.toml` simulates its extracted netlist. The weight
+cells, DAC, comparator, phase generator and logic are simulated from their schematics, with junction
+areas and estimated wire loads. No figure comes from a model yet.
 
-| row | limit | typical (tt) | worst corner | status |
-|---|---|---|---|---|
-| function_typ: whole column at tt, wrong results | 0 | 0 | | met |
-| function: whole column at every corner | 0 | 0 | 16 at ff (1 at ss) | missed, open |
-| mac_error_typ: MAC error after trim, counts 0 to 16 | 0.25 step | 0.189 step | | met |
-| mac_error: every corner | 0.4 step | 0.189 step | 0.314 step at fs | met |
-| zero_error: trimmed zero-count error, 20 mismatch samples | 7 mV | worst 9.5 mV, 2 of 20 over | | missed, open |
-| offset_pretrim: zero-count offset before trim (reported) | | sigma 12.4 mV | | reported |
-| wake: PD release to OUT within 0.25 step at count 8 | 1000 ns | 673 ns | 683 ns at fs | met |
-| wake_fast (stretch) | 400 ns | 673 ns | 683 ns at fs | missed |
-| phase_margin: read-out loop, worse of reset and compute | 55 deg | 69.0 deg | 60.9 deg at ss | met |
-| startup: ramp end to operating point | 2000 ns | 36 ns | 660 ns at ss | met |
-| supply_current: active, 1.0 V | 120 uA | 54.1 uA | | met |
-| pd_current: power-down at ff, 1.1 V, 85 C | 200 nA | | 161 nA at ff | met |
-| noise: integrated output noise, .noise estimate (stretch) | 1000 uV | 2215 uV | 2666 uV at fs | missed |
-| model_error, logic rows | | | | not built, open |
+![read-out layout](doc/layout_readout.png)
 
-Project rows: comparator_decisions (wrong held decisions, 0 at every corner) and ctrl_wake_reset
-(the trim logic as kit gates is held in reset for two CLKD edges after wake and comes up cleared,
-0 errors at ff).
+RESULTS_TABLE
 
-The figures come from one run of `.ci/run` on a clean clone on 2026-12-25, which runs
-`signoff run signoff/betwixt.toml` (about 25 minutes on 8 cores). The read-out
-loop figures in detail (tt, from the loop bench): A0 61.2 dB, compute crossover 5.3 MHz, phase margin
-69.0 deg in reset and 84.9 deg in compute, input pair V_SD 170 mV, source-well forward bias 263 mV.
-The open rows and parts are listed in `signoff/pending` with their reasons, and the design failures
-met so far in `doc/failures.md`.
+RESULTS_RUN
 
 ## Use
 
@@ -90,7 +75,10 @@ stays in reset for two CLK cycles.
 
 Trim runs at 25 C and 1.0 V with every activation low. TRIM_MODE is raised, the search takes six
 clock cycles, and TRIM_DONE rises with the code on TRIM_CODE. The code is fused and driven back on
-TRIM, and TRIM_MODE is lowered.
+TRIM at least one clock before TRIM_MODE is lowered, because the DAC takes the TRIM pins as soon as
+TRIM_MODE falls. The TRIM pins may change at any time outside trim mode; the sample after the next
+reset phase is then right. Activations are ignored in trim mode, and a PD pulse during a search
+clears it, so a search under way when PD falls starts again from the top.
 
 ## Running
 
@@ -103,21 +91,34 @@ sample (weights read back one row at a time, then popcounts after trim):
 
     make column
 
-The tests build the trim logic (Verilator through `ngspice vlnggen`, Yosys to kit standard cells),
-run the unit tests of the project's scripts, check the generated files against their generators, and
-run `signoff run` on every configuration in `signoff/`:
+The tests build the trim logic (Verilator through `ngspice vlnggen`, Yosys to kit standard cells) and
+the read-out layout, run the unit tests of the project's scripts, check the generated files against
+their generators, measure LU.b and the wide-line spaces on the drawn core with the project's own
+script (`make rules`), and run `signoff run` on every configuration in `signoff/`:
 
     make test
 
-`.ci/run` runs the same from a clean clone.
+`.ci/run` runs the same from a clean clone; it takes about CI_MINUTES minutes on 8 cores.
+
+Records too long for CI are make targets that write their result into `doc/`:
+
+| target | record | what it runs |
+|---|---|---|
+| `make crossings` | `doc/crossings.md` | loop, comparator, DAC, start-up and wake benches at ss, at ff with 0.9 V, and with the passives against the transistors |
+| `make drift` | `doc/drift.md` | 20 mismatch seeds trimmed at 25 C and 1.0 V on fs and ss, then counts 0 and 16 at fs (85 C, 0.9 V) and ss (0 C, 0.9 V) |
+| `make zero-seeds` | `doc/zero_seeds.md` | the zero bench on 40 more mismatch seeds |
+| `make readback-seed` | `doc/readback_seed.md` | the column bench on eight mismatch seeds, with their offsets before trim |
 
 ## Layout of the repository
 
 | path | contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block; `bx_trim_dac.spice` is generated by `scripts/gen_trim_dac.py` |
+| layout/ | the KLayout script that draws the read-out core; `make layout` writes `build/gds/bx_readout.gds` |
 | rtl/ | trim logic, its reset synchroniser and the co-simulation wrapper |
-| bench/ | ngspice decks, one a figure; `bench/common/` holds the macro wrapper, bench sources and loads; `bench/stimulus/` holds vector files generated by `scripts/stimulus.py` |
-| scripts/ | generators, the gate netlister and the mac command bench |
-| signoff/ | configuration, the specification's locked limits, and the open list |
-| doc/ | design review table and design failures |
+| bench/ | ngspice decks, one a figure; `bench/common/` holds the macro wrapper, the shared column stimulus, bench sources and loads; `bench/stimulus/` holds vector files generated by `scripts/stimulus.py` |
+| scripts/ | generators, the gate netlister, the mac command bench, the layout rule measurement and the drift table |
+| signoff/ | configurations (`betwixt.toml` for the column, `readout.toml` for the drawn core), the specification's locked limits, and the open list |
+| tests/ | unit tests of the scripts; `tests/cases/` writes the rule script's GDS cases, `tests/faults/` holds the planted faults |
+| mk/ | make fragments for the logic, the layout and the records |
+| doc/ | design review table, design failures, records and the layout picture |

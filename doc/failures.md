@@ -135,3 +135,54 @@ extracted netlist holds 21.6 fF between SUM and FB, mostly the Metal5 plate that
 plates share, under the TopMetal1 straps of SUM. That is 4.9% of Cf. The 3.7 um unit (21.1 fF) is no
 longer placed, so Cf is 17 units plus the array's own wiring. The wiring does not follow the MIM corner,
 so Cu/Cf moves by about 0.5% at the cap corners, against 0.27% with the full unit array.
+
+## A TRIM bit's edge lost at the end of trim mode
+
+In the CI run of the first cut, the zero bench's 9.5 mV sample ran its DAC on code 8 while TRIM_CODE
+was 10. The bench raised SELECT, which drives the fused code onto TRIM, at the instant TRIM_MODE fell,
+and the co-simulated logic evaluated its code select with TRIM_MODE low before one TRIM bit had crossed
+its bridge, then never took that bit's later edge. Every bench now drives the fused code a clock before
+TRIM_MODE falls, changes TRIM bits 5 ns apart, and counts a DAC code other than TRIM_CODE as an error
+(row trim_handoff, 0 in all 20 samples of `signoff run signoff/betwixt.toml`). A smaller deck that
+drives bx_ctrl_cosim's inputs from a d_source, TRIM_MODE falling and TRIM0 rising 0.2 ns later, kept
+both edges (DAC bit 0 high at 190 ns), so the loss needs the analog bridges and was not reduced further:
+
+```
+d_cosim: TRIM_MODE falls and a TRIM bit rises 0.2 ns later
+.model source d_source(input_file="lost_edge.vec")
+Asource [clkd rstn cmp mode t4 t3 t2 t1 t0] source
+Acore [clkd rstn cmp mode t4 t3 t2 t1 t0] [d4 d3 d2 d1 d0 c4 c3 c2 c1 c0 done] core
+.model core d_cosim simulation="build/logic/bx_ctrl_cosim.so" delay=200p
+Abridge [d0] [d0_a] bridge
+.model bridge dac_bridge(out_low=0 out_high=1 t_rise=100p t_fall=100p)
+R0 d0_a 0 1meg
+.tran 0.1n 200n
+.meas tran dac0 find v(d0_a) at=190n
+.end
+```
+
+with `lost_edge.vec` holding the rows `0 0s 1s 0s 1s 0s 0s 0s 0s 0s`, `100n 0s 1s 0s 0s 0s 0s 0s 0s 0s` and
+`100.2n 0s 1s 0s 0s 0s 0s 0s 0s 1s`.
+
+## Solver stops at clock edges
+
+After the comparator and phase generator were revised, the zero bench at tt stopped with "timestep too
+small" at the last CLKD edge of the search, the column bench at ss at the first clock edge after wake,
+the mac bench's trim run at sf in its operating point, and the pd bench at ff on the bench reference's
+node RBIAS. HOLD, the inverted copy of a slow RC node, sits inside the regenerative loop of CLKD and
+STROBE, and a slow HOLD let the loop flip within one time step; two more inverter stages now square it,
+and the zero and rounding benches then ran through. The column at ss and the pd bench at ff still
+stopped at the default tolerance, in nodes that did not move at that instant, and both ran through with
+reltol=5e-4 (the zero bench had also passed with 1e-4). The configuration now sets reltol=5e-4, which
+moved the zero bench's figures by under 0.01 mV, and the bench reference's IREF pin carries 20 fF of
+wire, with which the pd bench at ff also ran past its stop.
+
+## Junction charge at count 16 (open)
+
+The mac bench replays the node voltages of count 16's compute phase on a copy of the input pair's
+SUM-side device and integrates its bulk current. At fs (85 C, 0.9 V) the charge is 0.024 step and at ff
+0.017 step (`signoff sim signoff/betwixt.toml mac --corner fs`, and `ff`), against the 0.02 step that
+the review set. SUM dips to 90 to 106 mV while the plates fall in 13 to 17 ns, and the source-well
+junction reaches 340 to 360 mV of forward bias. The figure also holds the junction capacitances'
+displacement charge, which only partly returns by the end of the phase. A slower plate fall, which
+trades against settling, is the next step; the row stays open.
