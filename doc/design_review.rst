@@ -52,7 +52,7 @@ says so, and its test stands in ``signoff/pending``.
      - Unit current from a bulk-driven replica transconductor in ``bx_trim_dac``, at the pair's
        current density, driven by a kit-resistor fraction of VREF - VBASE.
      - Row dac_lsb at every corner; ``make drift`` (20 seeds trimmed at 25 C and 1.0 V on fs and ss,
-       run at fs, 85 C, 0.9 V and ss, 0 C, 0.9 V), recorded in ``doc/drift.md``.
+       run at fs, 85 C, 0.9 V and ss, 0 C, 0.9 V), not run to the end yet (pending ``drift-record``).
    * - R6
      - Every reset returns OUT to VBASE, so a wake measured as "OUT stays in the band" never ends,
        and the first valid sample comes 750 to 800 ns after release.
@@ -180,7 +180,7 @@ says so, and its test stands in ``signoff/pending``.
        stopped the zero bench with "timestep too small".
      - high
      - As C4 for the first. The second is searched for by ``make zero-seeds``, outside CI.
-     - Row comparator_offset; ``make zero-seeds``, recorded in ``doc/zero_seeds.md``.
+     - Row comparator_offset; ``make zero-seeds``, not run yet (pending ``zero-seeds-record``).
    * - D1
      - VPB carries 2.7 pF and is pulled from VDD by 1 uA, so a die far from mid code is 0.9 step off
        at the first samples after wake, which a wake bench at mid code cannot see.
@@ -198,13 +198,14 @@ says so, and its test stands in ``signoff/pending``.
        unfavourable sign passes 0.4 step.
      - high
      - The replica transconductor of R5, and a drift record at fs and ss.
-     - ``make drift``, recorded in ``doc/drift.md``.
+     - ``make drift``, not run to the end yet (pending ``drift-record``).
    * - D4
      - A read-back decoded against VBASE misreads a weight on a die whose offset before trim is over
        half a step.
      - high
      - Each one-hot sample is decoded against a count-0 sample taken after the same wake.
-     - Row function; one mismatch seed with a large offset, recorded in ``doc/readback_seed.md``.
+     - Row function; ``make readback-seed`` on CI's sixth mismatch seed (+23.8 mV before trim), not
+       run yet (pending ``readback-record``).
    * - D5
      - The planned rows at five corners, the faults, the model and the flow push CI toward 40
        minutes.

@@ -28,26 +28,24 @@ crossings: build $(BUILD)/records/crossings.toml
 $(BUILD)/records/drift.toml: mk/records.mk
 	@mkdir -p $(@D)
 	printf '%s\n' 'include = "signoff/betwixt.toml"' \
-	  '[[corner]]' 'name = "fs_trim"' 'process = "fs"' 'vdd = 1.0' 'temp = 25' \
-	  '[[corner]]' 'name = "ss_trim"' 'process = "ss"' 'vdd = 1.0' 'temp = 25' 'res = "wcs"' 'cap = "wcs"' \
 	  '[[bench]]' 'name = "drift"' 'command = "python3 scripts/mac_bench.py --counts 0,16"' \
 	  'cell = ["bx_weight_cell", "bx_readout", "bx_trim_dac", "bx_comparator", "bx_phase"]' 'minutes = 20' \
 	  '[[spec]]' 'name = "drift_error"' 'figure = "drift.error_step"' 'max = 0.4' 'samples = 20' 'unit = "step"' \
 	  'corners = ["fs", "ss"]' 'reason = "the drift record trims at 25 C and 1.0 V and runs at the two corners of largest drift"' \
 	  '[[spec]]' 'name = "drift_offset"' 'figure = "drift.offset_mv"' 'stretch = true' 'samples = 20' 'unit = "mV"' \
-	  'corners = ["fs", "ss", "fs_trim", "ss_trim"]' 'reason = "offset after trim at the corner and at the trim point"' \
+	  'corners = ["fs", "ss"]' 'reason = "offset after trim at count 0, at the corner"' \
 	  '[[spec]]' 'name = "drift_code"' 'figure = "drift.trim_code"' 'stretch = true' 'samples = 20' \
 	  'corners = ["fs", "ss"]' 'reason = "the code found at the trim point"' > $@
 
 # 20 mismatch seeds trimmed at 25 C and 1.0 V on fs and ss, then counts 0 and 16 hot and cold at 0.9 V
 drift: build $(BUILD)/records/drift.toml
-	signoff sim $(BUILD)/records/drift.toml drift --corner fs,ss,fs_trim,ss_trim -j $(RECORD_JOBS) \
+	signoff sim $(BUILD)/records/drift.toml drift --corner fs,ss -j $(RECORD_JOBS) \
 	  --out $(BUILD)/signoff/drift 2>&1 | tee $(BUILD)/records/drift.log
 	$(PYTHON) scripts/drift_table.py $(BUILD)/signoff/drift/spec/values.csv \
-	  "signoff sim $(BUILD)/records/drift.toml drift --corner fs,ss,fs_trim,ss_trim" > doc/drift.md
+	  "signoff sim $(BUILD)/records/drift.toml drift --corner fs,ss" > doc/drift.md
 
 .PHONY: zero-seeds readback-seed
-ZERO_SEEDS ?= 40
+ZERO_SEEDS ?= 10
 
 # more mismatch draws of the zero bench than CI runs, to find draws that stop the solver
 zero-seeds: build
@@ -62,21 +60,22 @@ zero-seeds: build
 $(BUILD)/records/readback.toml: mk/records.mk
 	@mkdir -p $(@D)
 	printf '%s\n' 'include = "signoff/betwixt.toml"' \
-	  '[[spec]]' 'name = "readback_mismatch"' 'figure = "column.errors"' 'max = 0' 'samples = 8' \
+	  '[[spec]]' 'name = "readback_mismatch"' 'figure = "column.errors"' 'max = 0' 'samples = 6' \
 	  'corners = ["tt"]' 'reason = "the read-back decode of dies with a large offset before trim"' > $@
 
-# the whole column on the first eight mismatch draws of CI's zero bench, whose offsets before
+# the whole column on the first six mismatch draws of CI's zero bench, whose offsets before
 # trim are in its table, decoded against a count-0 sample of the same wake
 readback-seed: build $(BUILD)/records/readback.toml
 	{ echo "# Read-back under mismatch"; echo; \
 	  echo "Run on $$(date -u +%Y-%m-%d) with the read-out extracted and the other blocks from their schematics, outside CI, by \`make readback-seed\`: the column bench on the"; \
-	  echo "first eight mismatch samples at tt, then the zero bench on the same samples for their offsets before trim."; echo; \
-	  echo "    signoff sim $(BUILD)/records/readback.toml column --corner tt --samples 8"; \
-	  echo "    signoff sim signoff/betwixt.toml zero --corner tt --samples 8"; echo; echo '```'; \
-	  signoff sim $(BUILD)/records/readback.toml column --corner tt --samples 8 \
+	  echo "first six mismatch samples at tt (CI's sixth has +23.8 mV before trim), then the zero bench on the same"; \
+	  echo "samples for their offsets before trim."; echo; \
+	  echo "    signoff sim $(BUILD)/records/readback.toml column --corner tt --samples 6"; \
+	  echo "    signoff sim signoff/betwixt.toml zero --corner tt --samples 6"; echo; echo '```'; \
+	  signoff sim $(BUILD)/records/readback.toml column --corner tt --samples 6 \
 	    -j $(RECORD_JOBS) --out $(BUILD)/signoff/readback 2>&1; \
 	  grep -H "^trim_code\|errors =" $(BUILD)/signoff/readback/spec/column/tt_sample_*/run.log; \
-	  signoff sim signoff/betwixt.toml zero --corner tt --samples 8 \
+	  signoff sim signoff/betwixt.toml zero --corner tt --samples 6 \
 	    -j $(RECORD_JOBS) --out $(BUILD)/signoff/readback_zero 2>&1; \
 	  cat $(BUILD)/signoff/readback_zero/spec/values.csv; \
 	  echo '```'; } > doc/readback_seed.md

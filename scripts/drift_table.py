@@ -36,7 +36,8 @@ def read_values(lines):
 
 
 def seeds(values):
-    """Per sample and corner: code, error (step), drift (step) from the offset at the trim point."""
+    """Per sample and corner: code, error (step), and the offset at count 0 (step), which holds the
+    drift from the trim point and the trim residual."""
     table = {}
     for corner in CORNERS:
         for row in ("drift_error", "drift_offset", "drift_code"):
@@ -47,11 +48,10 @@ def seeds(values):
                 continue
             try:
                 offset = values["drift_offset"][(corner, sample)]
-                trimmed = values["drift_offset"][(f"{corner}_trim", sample)]
                 code = values["drift_code"][(corner, sample)]
             except KeyError as missing:
                 raise RecordError(f"sample {sample} at {corner} lacks {missing}") from None
-            table.setdefault(sample, {})[corner] = (int(code), error, abs(offset - trimmed) / STEP_MV)
+            table.setdefault(sample, {})[corner] = (int(code), error, abs(offset) / STEP_MV)
     incomplete = [sample for sample, corners in table.items() if set(corners) != set(CORNERS)]
     if incomplete or not table:
         raise RecordError(f"samples missing a corner: {incomplete}" if incomplete else "no samples")
@@ -68,10 +68,11 @@ def markdown(table, command, date):
              "`make drift`:", "", f"    {command}", "",
              "Each mismatch seed is trimmed at 25 C and 1.0 V on its process (fs, ss), and counts 0 and 16 are then run "
              "with that code at fs (85 C, 0.9 V) and ss (0 C, 0.9 V). The error is the largest distance from the ideal "
-             f"line at those counts (row mac_error, {ERROR_LIMIT} step). The drift is the move of the offset at count 0 "
-             "from the trim point (the same seed and code at 25 C and 1.0 V) "
-             f"to the corner (error budget, {DRIFT_BUDGET} step). Entries over a limit are marked with an asterisk.", "",
-             "| seed | code fs | error fs (step) | drift fs (step) | code ss | error ss (step) | drift ss (step) |",
+             f"line at those counts (row mac_error, {ERROR_LIMIT} step). The offset is the error at count 0, which "
+             "holds the drift from the trim point and the trim residual (up to half an LSB, 0.06 step), and is set "
+             f"against the drift term of the error budget ({DRIFT_BUDGET} step), so it overstates the drift. Entries "
+             "over a limit are marked with an asterisk.", "",
+             "| seed | code fs | error fs (step) | offset fs (step) | code ss | error ss (step) | offset ss (step) |",
              "|---|---|---|---|---|---|---|"]
     failures = {"error": 0, "drift": 0}
     for sample in sorted(table):
@@ -84,9 +85,9 @@ def markdown(table, command, date):
                       f"{drift:.3f}{'*' if drift > DRIFT_BUDGET else ''}"]
         lines.append("| " + " | ".join(cells) + " |")
     count = len(table) * len(CORNERS)
-    lines += ["", f"Worst error {max(worst(table, corner, 1) for corner in CORNERS):.3f} step, worst drift "
+    lines += ["", f"Worst error {max(worst(table, corner, 1) for corner in CORNERS):.3f} step, worst offset "
               f"{max(worst(table, corner, 2) for corner in CORNERS):.3f} step. Of {count} runs, {failures['error']} "
-              f"exceed {ERROR_LIMIT} step and {failures['drift']} exceed the {DRIFT_BUDGET} step drift term.", ""]
+              f"exceed {ERROR_LIMIT} step and {failures['drift']} have an offset over the {DRIFT_BUDGET} step drift term.", ""]
     return "\n".join(lines)
 
 

@@ -13,11 +13,10 @@ def values_csv(entries):
     return io.StringIO("\n".join(lines) + "\n")
 
 
-def one_seed(sample=1, error_fs=0.2, error_ss=0.1, offsets=(1.4, 0.0, -2.8, 0.0), codes=(12, 19)):
-    offset_fs, trim_fs, offset_ss, trim_ss = offsets
+def one_seed(sample=1, error_fs=0.2, error_ss=0.1, offsets=(1.4, -2.8), codes=(12, 19)):
+    offset_fs, offset_ss = offsets
     return [("drift_error", f"fs sample {sample}", error_fs), ("drift_error", f"ss sample {sample}", error_ss),
-            ("drift_offset", f"fs sample {sample}", offset_fs), ("drift_offset", f"fs_trim sample {sample}", trim_fs),
-            ("drift_offset", f"ss sample {sample}", offset_ss), ("drift_offset", f"ss_trim sample {sample}", trim_ss),
+            ("drift_offset", f"fs sample {sample}", offset_fs), ("drift_offset", f"ss sample {sample}", offset_ss),
             ("drift_code", f"fs sample {sample}", codes[0]), ("drift_code", f"ss sample {sample}", codes[1]),
             ("drift_error", '"fs, sigma of 20 samples"', 0.05)]
 
@@ -38,14 +37,14 @@ class Table(unittest.TestCase):
             self.assertAlmostEqual(drift_table.worst(table, "fs", 1), 0.45)
 
     def test_failures_counted(self):
-        entries = one_seed(1, error_fs=0.45, offsets=(3.0, 0.0, 0.0, 0.0)) + one_seed(2)
+        entries = one_seed(1, error_fs=0.45, offsets=(3.0, 0.0)) + one_seed(2)
         text = drift_table.markdown(drift_table.seeds(drift_table.read_values(values_csv(entries))), "cmd", "date")
         self.assertIn("0.450*", text)
         self.assertIn("0.107*", text)
-        self.assertIn("Of 4 runs, 1 exceed 0.4 step and 2 exceed", text)
+        self.assertIn("Of 4 runs, 1 exceed 0.4 step and 2 have an offset over", text)
 
-    def test_missing_trim_point_fails(self):
-        entries = [entry for entry in one_seed() if "fs_trim" not in entry[1]]
+    def test_missing_offset_fails(self):
+        entries = [entry for entry in one_seed() if entry[:2] != ("drift_offset", "fs sample 1")]
         with self.assertRaises(drift_table.RecordError):
             drift_table.seeds(drift_table.read_values(values_csv(entries)))
 

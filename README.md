@@ -48,9 +48,51 @@ areas and estimated wire loads. No figure comes from a model yet.
 
 ![read-out layout](doc/layout_readout.png)
 
-RESULTS_TABLE
+| row | limit | typical (tt) | worst corner | status |
+|---|---|---|---|---|
+| function_typ: whole column at tt, wrong results | 0 | 0 | | met |
+| function: whole column at every corner | 0 | 0 | 0 at every corner | met |
+| mac_error_typ: MAC error after trim, counts 0 to 16 | 0.25 step | 0.064 step | | met |
+| mac_error: every corner | 0.4 step | 0.064 step | 0.116 step at sf | met |
+| zero_error: trimmed zero-count error, 20 mismatch samples | 7 mV | worst 2.75 mV | | met |
+| offset_pretrim: zero-count offset before trim (reported) | | sigma 8.4 mV | | reported |
+| wake: PD release to OUT within 0.25 step at count 8 | 1000 ns | 307 ns | 688 ns at ss | met |
+| wake_fast (stretch) | 400 ns | 307 ns | 688 ns at ss (tt and fs met) | missed |
+| phase_margin: read-out loop, worse of reset and compute | 55 deg | 80.5 deg | 73.3 deg at sf | met |
+| startup: ramp end to operating point | 2000 ns | 12 ns | 162 ns at ss | met |
+| supply_current: active, 1.0 V | 120 uA | 60.6 uA | | met |
+| pd_current: power-down at ff, 1.1 V, 85 C | 200 nA | | 160.8 nA at ff | met |
+| noise: integrated output noise, .noise estimate (stretch) | 1000 uV | 2569 uV | 2873 uV at fs | missed |
+| model_error and the five logic rows | | | | not built, open |
 
-RESULTS_RUN
+Rows of the project, in the same run:
+
+| row | limit | typical (tt) | worst corner | status |
+|---|---|---|---|---|
+| offset_untrimmed: zero count at mid code before trim, no mismatch | 7 mV (aim 5) | 0.9 mV | 2.3 mV at fs | met |
+| trim_handoff: DAC code other than TRIM_CODE after the hand-off, 20 samples | 0 | 0 | | met |
+| comparator_decisions, read at the CLKD edge | 0 | 0 | 0 | met |
+| comparator_ready: decision ready before CLKD | 5 ns | | 8.3 ns at ff | met |
+| comparator_kickback (stretch) | 1 mV | | 0.066 mV at ff | met |
+| comparator_offset: sigma of 20 samples | 2.0 mV | 1.42 mV | | met |
+| wake_code0, wake_code31: wake at the ends of the trim range | 1000 ns | 279, 324 ns | 686 ns at ss, 696 ns at fs | met |
+| dac_lsb: DAC step at OUT | 2.9 to 3.5 mV | 3.23 mV | 3.13 mV at ss, 3.38 mV at ff | met |
+| dac_dnl, dac_monotonic | 0.5 LSB, 0 | 0.034 LSB, 0 | 0.037 LSB at ff | met |
+| dac_range_low, dac_range_high | 45 mV | 49.3, 50.8 mV | 47.8, 49.2 mV at ss | met |
+| round_trim, round_cases: rounded search about a code boundary | 0 wrong, 4 judged | 0 wrong, 6 judged | | met |
+| ctrl_wake_reset: logic as kit gates cleared after wake | 0 | | 0 at ff | met |
+| junction_charge: pair's bulk charge at count 16 | 0.02 step | | 0.024 step at fs | missed, open |
+| readout_phase_margin (`signoff/readout.toml`, extracted) | 55 deg | 80.5 deg | 62.7 deg at ss with bcs passives | met |
+
+The figures come from `signoff run signoff/betwixt.toml` on 2026-12-25 (the junction row from
+`signoff sim signoff/betwixt.toml mac --corner fs` and `--corner ff` of the same day, and the last row
+from `signoff run signoff/readout.toml`). The read-out is extracted in every one of them, and the
+other blocks are their schematics. The drawn core measures 97 x 206 um (18949 um2) and adds 645 fF of
+wiring. The read-out loop in detail (tt, extracted, loop bench): A0 74 dB, compute crossover 5.4 MHz,
+input pair V_SD 178 mV, source-well forward bias 262 mV at rest and up to 375 mV while the plates fall
+(mac bench). The trimmed transfer at tt has an offset of 1.7 mV and a gain error of -0.6%. The open
+rows and parts are listed in `signoff/pending` with their reasons, the design failures met so far in
+`doc/failures.md`, and the review's cases with their tests in `doc/design_review.rst`.
 
 ## Use
 
@@ -100,14 +142,15 @@ script (`make rules`), and run `signoff run` on every configuration in `signoff/
 
 `.ci/run` runs the same from a clean clone; it takes about CI_MINUTES minutes on 8 cores.
 
-Records too long for CI are make targets that write their result into `doc/`:
+Records too long for CI are make targets that write their result into `doc/`. Of these, only the
+crossings have been recorded so far, without the wake bench; the others stand in `signoff/pending`.
 
 | target | record | what it runs |
 |---|---|---|
 | `make crossings` | `doc/crossings.md` | loop, comparator, DAC, start-up and wake benches at ss, at ff with 0.9 V, and with the passives against the transistors |
 | `make drift` | `doc/drift.md` | 20 mismatch seeds trimmed at 25 C and 1.0 V on fs and ss, then counts 0 and 16 at fs (85 C, 0.9 V) and ss (0 C, 0.9 V) |
-| `make zero-seeds` | `doc/zero_seeds.md` | the zero bench on 40 more mismatch seeds |
-| `make readback-seed` | `doc/readback_seed.md` | the column bench on eight mismatch seeds, with their offsets before trim |
+| `make zero-seeds` | `doc/zero_seeds.md` | the zero bench on mismatch seeds of another draw than CI's (10 by default, `ZERO_SEEDS=N`) |
+| `make readback-seed` | `doc/readback_seed.md` | the column bench on CI's first six mismatch seeds, the sixth with +23.8 mV before trim |
 
 ## Layout of the repository
 
