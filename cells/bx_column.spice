@@ -38,13 +38,13 @@ Xsync2 RSTN CLKD SYNC PDB VDD VSS sg13g2_dfrbpq_1
 * base level filter, about 500 fF, also balances the comparator's kickback against OUT
 XCbase VBASE VSS cap_cmim w=18.2u l=18.2u
 
-* estimated wire loads outside the drawn read-out, whose own nets come from extraction
-XCsum SUM VSS cparasitic c=15f
+* estimated wire loads
+XCsum SUM VSS cparasitic c=25f
 XCbl BL VSS cparasitic c=20f
 XCblb BLB VSS cparasitic c=20f
 XCeval EVAL VSS cparasitic c=30f
 XCvref VREF VSS cparasitic c=30f
-XCout OUT VSS cparasitic c=5f
+XCout OUT VSS cparasitic c=10f
 XCvbase VBASE VSS cparasitic c=10f
 XCrst RST VSS cparasitic c=5f
 XCbsta BSTA VSS cparasitic c=3f

@@ -186,3 +186,12 @@ the review set. SUM dips to 90 to 106 mV while the plates fall in 13 to 17 ns, a
 junction reaches 340 to 360 mV of forward bias. The figure also holds the junction capacitances'
 displacement charge, which only partly returns by the end of the phase. A slower plate fall, which
 trades against settling, is the next step; the row stays open.
+
+## Clean-clone run with lighter wire loads
+
+The clean-clone run of `.ci/run` after the column's SUM and OUT wire estimates were cut to 15 and 5 fF
+(on the argument that part of those nets now lies inside the drawn core) failed twice. Mismatch sample
+11 of the zero bench stopped with "timestep too small" at 16.5 ns, at the first bit-line edge, and the
+wake bench overran its 10-minute limit at every corner while records ran on the same machine. The
+estimates are back at 25 and 10 fF, with which every one of the 20 samples ran in the full run before,
+and the wake bench has 20 minutes.
