@@ -11,9 +11,14 @@ Xclk CLK CLK_SOURCE VBENCH 0 sg13g2_buf_4
 .model stimulus d_source(input_file="mac_count.vec")
 
 .tran 1n 9.6u
-.save v(out) v(vbase) v(xmacro.xcolumn.sum) v(xmacro.xcolumn.xreadout.xota.t) v(xmacro.xcolumn.bsta) v(xmacro.xcolumn.xreadout.vg)
+.save v(out) v(vbase) v(vdd) v(pd) v(xmacro.xcolumn.sum) v(xmacro.xcolumn.xreadout.xota.t) v(xmacro.xcolumn.bsta) v(xmacro.xcolumn.xreadout.vg)
 .control
 run
+
+* PD's release: a stimulus left undefined (ngspice's transient operating point can leave the
+* digital sources unstarted) never releases it, and the bench then fails for want of this figure
+let half = v(vdd)[0] / 2
+meas tran pd_release when v(pd)=$&half fall=1
 
 * summing-node dip and forward bias of the pair's source-well junctions while counting
 let tail = v(xmacro.xcolumn.xreadout.xota.t)

@@ -12,7 +12,10 @@ Xclk CLK CLK_SOURCE VBENCH 0 sg13g2_buf_4
 .model stimulus d_source(input_file="$ROOT/bench/stimulus/supply.vec")
 
 .tran 1n 6.4u
-.save i(vdd)
+.save i(vdd) v(pd)
+* PD's release: a stimulus left undefined (ngspice's transient operating point can leave the
+* digital sources unstarted) never releases it, and the figure is then void, not a low current
+.meas tran pd_release when v(pd)='vdd/2' fall=1
 .meas tran idd_average avg i(vdd) from=2.4u to=6.4u
-.meas tran idd_ua param='-idd_average * 1e6'
+.meas tran idd_ua param='-idd_average * 1e6 + 0 * pd_release'
 .end

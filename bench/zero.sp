@@ -12,14 +12,17 @@ Xclk CLK CLK_SOURCE VBENCH 0 sg13g2_buf_4
 .model stimulus d_source(input_file="$ROOT/bench/stimulus/zero.vec")
 
 .tran 1n 6.4u
-.save v(out) v(vbase) v(vdd) v(tc4) v(tc3) v(tc2) v(tc1) v(tc0) v(xmacro.d4) v(xmacro.d3) v(xmacro.d2) v(xmacro.d1) v(xmacro.d0)
+.save v(out) v(vbase) v(vdd) v(pd) v(tc4) v(tc3) v(tc2) v(tc1) v(tc0) v(xmacro.d4) v(xmacro.d3) v(xmacro.d2) v(xmacro.d1) v(xmacro.d0)
 .meas tran out_pretrim find v(out) at=2.397u
 .meas tran base_pretrim find v(vbase) at=2.397u
 .meas tran out_trimmed find v(out) at=6.397u
 .meas tran base_trimmed find v(vbase) at=6.397u
-.meas tran offset_pretrim_mv param='(out_pretrim - base_pretrim) * 1e3'
+* PD's release: a stimulus left undefined (ngspice's transient operating point can leave the
+* digital sources unstarted) never releases it and holds OUT at VBASE; the figures are then void
+.meas tran pd_release when v(pd)='vdd/2' fall=1
+.meas tran offset_pretrim_mv param='(out_pretrim - base_pretrim) * 1e3 + 0 * pd_release'
 .meas tran untrimmed_mv param='abs(offset_pretrim_mv)'
-.meas tran error_mv param='abs(out_trimmed - base_trimmed) * 1e3'
+.meas tran error_mv param='abs(out_trimmed - base_trimmed) * 1e3 + 0 * pd_release'
 
 * the search result, and the code the DAC runs once the tester drives it back
 .meas tran level find v(vdd) at=6.39u

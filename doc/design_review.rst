@@ -165,8 +165,9 @@ says so, and its test stands in ``signoff/pending``.
      - The mac bench prints SUM's minimum and the peak forward bias at every corner, and replays the
        node voltages of count 16's compute phase on a copy of the pair's SUM-side device to integrate
        the charge its bulk carries into SUM.
-     - Row junction_charge (0.02 step at ff and fs), still missed at fs (pending): the plate fall is
-       not slowed yet.
+     - Row junction_charge (0.02 step at ff and fs), still missed at fs with 0.024 step (pending):
+       a slower and a faster plate fall gave 0.0258 and 0.0248 step, because the dip lasts as long
+       as the compute loop takes to settle (``doc/failures.md``).
    * - C11
      - SELECT rose at the instant TRIM_MODE fell, and the co-simulated logic lost one TRIM bit's
        edge on some mismatch draws, so the DAC ran a code other than TRIM_CODE.
@@ -179,8 +180,12 @@ says so, and its test stands in ``signoff/pending``.
      - The comparator read "high" 6 mV below its threshold on one CI sample, and one further draw
        stopped the zero bench with "timestep too small".
      - high
-     - As C4 for the first. The second is searched for by ``make zero-seeds``, outside CI.
-     - Row comparator_offset; ``make zero-seeds``, not run yet (pending ``zero-seeds-record``).
+     - As C4 for the first. The second is searched for outside CI by ``make zero-seeds``; a stop
+       found by ``make drift`` is mended by more Newton iterations for the operating point, which
+       is taken in power-down (``itl1=300``, ``doc/failures.md``).
+     - Row comparator_offset; ``make zero-seeds`` (``doc/zero_seeds.md``: 10 draws of another seed
+       at tt, none stopped, worst trimmed error 4.16 mV); ``make drift`` run again with the new option
+       (``doc/drift.md``).
    * - D1
      - VPB carries 2.7 pF and is pulled from VDD by 1 uA, so a die far from mid code is 0.9 step off
        at the first samples after wake, which a wake bench at mid code cannot see.
@@ -204,8 +209,9 @@ says so, and its test stands in ``signoff/pending``.
        half a step.
      - high
      - Each one-hot sample is decoded against a count-0 sample taken after the same wake.
-     - Row function; ``make readback-seed`` on CI's sixth mismatch seed (+23.8 mV before trim), not
-       run yet (pending ``readback-record``).
+     - Row function; ``make readback-seed`` (``doc/readback_seed.md``): the column bench on CI's first
+       six mismatch seeds at tt, 0 errors on each, among them the sixth with +23.8 mV before trim
+       (code 10 found, fused and run).
    * - D5
      - The planned rows at five corners, the faults, the model and the flow push CI toward 40
        minutes.

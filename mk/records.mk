@@ -42,7 +42,8 @@ drift: build $(BUILD)/records/drift.toml
 	signoff sim $(BUILD)/records/drift.toml drift --corner fs,ss -j $(RECORD_JOBS) \
 	  --out $(BUILD)/signoff/drift 2>&1 | tee $(BUILD)/records/drift.log
 	$(PYTHON) scripts/drift_table.py $(BUILD)/signoff/drift/spec/values.csv \
-	  "signoff sim $(BUILD)/records/drift.toml drift --corner fs,ss" > doc/drift.md
+	  "signoff sim $(BUILD)/records/drift.toml drift --corner fs,ss" > $(BUILD)/records/drift.md
+	mv $(BUILD)/records/drift.md doc/drift.md
 
 .PHONY: zero-seeds readback-seed
 ZERO_SEEDS ?= 10

@@ -173,6 +173,8 @@ def main(argv):
     vectors, schedule, _ = stimulus.mac_count(code, upset=upset, counts=counts)
     stimulus.write_file(folder / "mac_count.vec", vectors)
     output = simulate("mac_count", header, "mac_count.sp", folder, last=schedule[-1][0])
+    # a run whose PD was never released (digital stimulus left unstarted) has no figure here
+    read_figures(output, ["pd_release"])
     samples = read_samples(output, schedule)
     error = error_step(samples, counts)
     junction = read_figures(output, ["sum_min_mv", "fwd_peak_mv"])

@@ -81,7 +81,7 @@ Rows of the project, in the same run:
 | dac_range_low, dac_range_high | 45 mV | 49.3, 50.8 mV | 47.8, 49.2 mV at ss | met |
 | round_trim, round_cases: rounded search about a code boundary | 0 wrong, 4 judged | 0 wrong, 6 judged | | met |
 | ctrl_wake_reset: logic as kit gates cleared after wake | 0 | | 0 at ff | met |
-| junction_charge: pair's bulk charge at count 16 | 0.02 step | | 0.024 step at fs | missed, open |
+| junction_charge: pair's bulk charge at count 16 | 0.02 step | | 0.024 step at fs | missed after three attempts, open |
 | readout_phase_margin (`signoff/readout.toml`, extracted) | 55 deg | 80.5 deg | 62.7 deg at ss with bcs passives | met |
 
 The figures come from `signoff run signoff/betwixt.toml` on 2026-12-25 (the junction row from

@@ -59,13 +59,16 @@ load's drains are. A half-size dummy driven by the complement takes back the swi
 switches are the DAC's own repair. The read-back is also decoded against a count-0 sample taken after
 the same wake.
 
-## Trimmed zero-count error under mismatch (open)
+## Trimmed zero-count error under mismatch
 
 In the run of `.ci/run` two of 20 mismatch samples at tt ended 7.5 and 9.5 mV from VBASE after
-trim, over the 7 mV row. The comparator's offset sigma is about 2 to 3 mV (eight seeds of a slow-ramp offset bench run by hand,
+trim, over the 7 mV row. The comparator's offset sigma was about 2 to 3 mV (eight seeds of a slow-ramp offset bench run by hand,
 not committed) against the
-1.5 mV planned, and its kickback is 3 to 7 mV. A larger input pair and a preamplifier or a
-kickback-isolating input stage are the next steps.
+1.5 mV planned, and its kickback was 3 to 7 mV; in the 9.5 mV sample a TRIM bit's edge was also lost at
+the hand-off (see below). Fix: a preamplifier ahead of the StrongARM latch, which keeps the kickback off
+OUT and VBASE (at most 0.07 mV at every corner), a comparator offset sigma of 1.42 mV over 20 seeds
+(`comparator_offset` bench), and the fused code driven a clock before trim mode ends. The later full
+`signoff run signoff/betwixt.toml` gives a worst trimmed zero-count error of 2.75 mV over the 20 samples.
 
 ## Power-down bench stopped at ff during the trim
 
@@ -177,15 +180,67 @@ reltol=5e-4 (the zero bench had also passed with 1e-4). The configuration now se
 moved the zero bench's figures by under 0.01 mV, and the bench reference's IREF pin carries 20 fF of
 wire, with which the pd bench at ff also ran past its stop.
 
-## Junction charge at count 16 (open)
+## Junction charge at count 16 (open, three attempts)
 
 The mac bench replays the node voltages of count 16's compute phase on a copy of the input pair's
 SUM-side device and integrates its bulk current. At fs (85 C, 0.9 V) the charge is 0.024 step and at ff
 0.017 step (`signoff sim signoff/betwixt.toml mac --corner fs`, and `ff`), against the 0.02 step that
 the review set. SUM dips to 90 to 106 mV while the plates fall in 13 to 17 ns, and the source-well
-junction reaches 340 to 360 mV of forward bias. The figure also holds the junction capacitances'
-displacement charge, which only partly returns by the end of the phase. A slower plate fall, which
-trades against settling, is the next step; the row stays open.
+junction reaches 340 to 360 mV of forward bias.
+
+Attempts, each `signoff sim signoff/betwixt.toml mac --corner fs` on the schematic weight cell with the
+read-out extracted, changing only the length of the two long devices of the plate driver's pull-down:
+
+| plate driver | SUM minimum | peak forward bias | junction charge | mac_error |
+|---|---|---|---|---|
+| l = 2.5 um (as built, fall 13 to 17 ns) | 106 mV | 359 mV | 0.0244 step | 0.112 step (the last full `signoff run`) |
+| l = 4 um (slower fall) | 129 mV | 345 mV | 0.0258 step | 0.158 step |
+| l = 1.5 um (faster fall) | 81 mV | 374 mV | 0.0248 step | 0.098 step |
+
+The same replay on the compute phases of other counts in the 4 um run gives 0.0026 step at count 0,
+0.0088 at count 8 and 0.0258 at count 16, so nearly all of it comes with the charge step, not from the
+resting bias. A run that saved OUT, SUM and the second stage over count 16's phase shows why the plate
+edge hardly matters: OUT settles with a time constant of 35 to 40 ns and needs about 150 ns for its
+440 mV, and SUM stays below its resting level for as long. The area of the dip is set by the loop's
+speed in compute (the pair's bulk transconductance against the Miller capacitors), not by the plate's
+fall: a slower fall makes the dip shallower and longer, a faster one deeper and shorter, and the
+junction's charge stays between 0.024 and 0.026 step. What would move it is a faster compute loop
+(more tail current, with the compensation redone for the reset loop's 55 deg at ss with bcs passives)
+or less resting forward bias on the pair (its replica bias, R3); both reopen every row of the read-out
+and its drawn layout. The plate driver stays at 2.5 um, and the row stays open at 0.024 step, its best
+figure; the charge is inside mac_error at every corner (0.116 step at worst against 0.4).
+
+## Operating point lost on mismatch draws, and a stimulus left dead (C12)
+
+The first run of `make drift` stopped on its sixth ss sample: the mac bench's trim run (ss, 25 C,
+1.0 V, mismatch seed 6) ended at the initial time point with "Transient op failed, timestep too
+small", every node NaN, after dynamic gmin, true gmin and source stepping had all failed. The 39 other
+runs passed, and `make zero-seeds` (10 more draws of the zero bench at tt) did not stop. Cause: the
+operating point is taken with PD high, where the bias, the OTA, the DAC and the plate drivers carry
+no current, so many nodes (the plate drivers' stacks, the OTA's inner nodes behind their footers, the
+DAC's cut-off branches) are set only by femtoampere leakage, and Newton's method crawls there.
+Copies of the failing deck (`op` only) converged with `itl1=300` in place of ngspice's default 100.
+
+The second run, with `itl1=300`, finished, but two ss samples (12 and 14, at 0 C and 0.9 V) gave an
+error of 16 steps: OUT sat at VBASE at counts 0 and 16. There the operating point still failed by
+Newton, gmin and source stepping, and ngspice's fallback, a transient operating point, succeeded, but
+the bench's digital sources then never started: the bridge that drives PD sat at its undefined
+level, VDD/2, for the whole run, the buffer after it read that as high, and the column never left
+power-down. The deck of sample 12 (`op` only, then 1.6 us) converged without the fallback with
+`rshunt=1e14`, `rshunt=1e12` or `gmin=1e-11`, and not with `itl1` up to 3000, `itl6=1000` or more
+source steps; samples 12 and 14 and the trim run of sample 6 all converge with `itl1=300
+rshunt=1e14`. Fixes:
+
+- `itl1=300 rshunt=1e14` in the `[spice]` options of `signoff/betwixt.toml`. A 1e14 ohm shunt
+  carries 5 fA at 0.5 V, under the leakage that sets the power-down nodes and six orders under the
+  power-down current row; gmin was not raised, because it adds conductance across every junction.
+- The benches whose figure would pass on a dead stimulus now need PD's release: the zero and supply
+  decks tie their figures to a `when` measure of PD's falling edge (a figure that uses a failed
+  measure is void), and the mac bench fails without it. The column, wake, pd and rounding benches
+  already fail on a column left in power-down (read-back errors, no wake, wrong codes).
+
+`make zero-seeds` and `make readback-seed` were recorded before these options; their runs had
+converged without the fallback. The drift record was run again from the start.
 
 ## Clean-clone run with lighter wire loads
 
