@@ -52,7 +52,8 @@ says so, and its test stands in ``signoff/pending``.
      - Unit current from a bulk-driven replica transconductor in ``bx_trim_dac``, at the pair's
        current density, driven by a kit-resistor fraction of VREF - VBASE.
      - Row dac_lsb at every corner; ``make drift`` (20 seeds trimmed at 25 C and 1.0 V on fs and ss,
-       run at fs, 85 C, 0.9 V and ss, 0 C, 0.9 V), not run to the end yet (pending ``drift-record``).
+       run at fs, 85 C, 0.9 V and ss, 0 C, 0.9 V; ``doc/drift.md``): worst error 0.250 step in the
+       38 runs that finished, two lost to the operating point (see C12).
    * - R6
      - Every reset returns OUT to VBASE, so a wake measured as "OUT stays in the band" never ends,
        and the first valid sample comes 750 to 800 ns after release.
@@ -180,12 +181,15 @@ says so, and its test stands in ``signoff/pending``.
      - The comparator read "high" 6 mV below its threshold on one CI sample, and one further draw
        stopped the zero bench with "timestep too small".
      - high
-     - As C4 for the first. The second is searched for outside CI by ``make zero-seeds``; a stop
-       found by ``make drift`` is mended by more Newton iterations for the operating point, which
-       is taken in power-down (``itl1=300``, ``doc/failures.md``).
+     - As C4 for the first. The second is searched for outside CI by ``make zero-seeds`` and
+       ``make drift``; the stops found there are operating points taken in power-down, where many
+       nodes are set only by leakage. More Newton iterations and a 1e14 ohm shunt on every node
+       (``itl1=300 rshunt=1e14``) help on the draws that stopped, and the benches whose figure would
+       pass on a column left in power-down need PD's release (``doc/failures.md``).
      - Row comparator_offset; ``make zero-seeds`` (``doc/zero_seeds.md``: 10 draws of another seed
-       at tt, none stopped, worst trimmed error 4.16 mV); ``make drift`` run again with the new option
-       (``doc/drift.md``).
+       at tt, none stopped, worst trimmed error 4.16 mV). Still open (pending ``power-down-op``):
+       the third ``make drift`` lost 2 of its 40 runs to the operating point; a supply ramp at the
+       start of the column benches is the next step.
    * - D1
      - VPB carries 2.7 pF and is pulled from VDD by 1 uA, so a die far from mid code is 0.9 step off
        at the first samples after wake, which a wake bench at mid code cannot see.
@@ -203,7 +207,10 @@ says so, and its test stands in ``signoff/pending``.
        unfavourable sign passes 0.4 step.
      - high
      - The replica transconductor of R5, and a drift record at fs and ss.
-     - ``make drift``, not run to the end yet (pending ``drift-record``).
+     - ``make drift`` (``doc/drift.md``): 38 of 40 runs finished, none over 0.4 step (worst 0.250
+       step at fs); 8 offsets at count 0 are over the 0.07 step drift term (worst 0.101 step), a
+       figure that also holds the trim residual of up to 0.06 step. Two runs failed at the
+       operating point (pending ``power-down-op``).
    * - D4
      - A read-back decoded against VBASE misreads a weight on a die whose offset before trim is over
        half a step.

@@ -41,7 +41,7 @@ $(BUILD)/records/drift.toml: mk/records.mk
 drift: build $(BUILD)/records/drift.toml
 	signoff sim $(BUILD)/records/drift.toml drift --corner fs,ss -j $(RECORD_JOBS) \
 	  --out $(BUILD)/signoff/drift 2>&1 | tee $(BUILD)/records/drift.log
-	$(PYTHON) scripts/drift_table.py $(BUILD)/signoff/drift/spec/values.csv \
+	$(PYTHON) scripts/drift_table.py $(BUILD)/signoff/drift/spec/drift \
 	  "signoff sim $(BUILD)/records/drift.toml drift --corner fs,ss" > $(BUILD)/records/drift.md
 	mv $(BUILD)/records/drift.md doc/drift.md
 

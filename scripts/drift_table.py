@@ -1,107 +1,118 @@
 #!/usr/bin/env python3
 """Drift record: per mismatch seed, the error after trim at the hot and cold corners against the row
-mac_error and the drift term of the error budget."""
-import csv
+mac_error and the drift term of the error budget. It reads the mac bench's own output in each run's
+folder, so a run that failed stays in the table with the reason it printed."""
 import re
 import sys
 from datetime import datetime, timezone
+from pathlib import Path
 
 STEP_MV = 28.0
 ERROR_LIMIT = 0.4
 DRIFT_BUDGET = 0.07
 CORNERS = ("fs", "ss")
-WHERE = re.compile(r"^(\w+) sample (\d+)$")
+RUN = re.compile(r"^(\w+)_sample_(\d+)$")
+FIGURE = re.compile(r"^(trim_code|offset_mv|error_step) = (\S+)$", re.M)
+FAILED = re.compile(r"^mac bench failed: (.*?)(?:; see .*)?$", re.M)
 
 
 class RecordError(Exception):
     pass
 
 
-def read_values(lines):
-    """{row: {(corner, sample): value}} from signoff's values.csv."""
-    values = {}
-    reader = csv.DictReader(lines)
-    if not reader.fieldnames or not {"row", "where", "value"} <= set(reader.fieldnames):
-        raise RecordError("values table has no row, where and value columns")
-    for entry in reader:
-        match = WHERE.match(entry["where"] or "")
-        if not match:
-            continue
+def read_run(text):
+    """(code, error in steps, offset in mV) of one run's output, or the reason it failed as a string."""
+    figures = dict(FIGURE.findall(text))
+    if len(figures) == 3:
         try:
-            value = float(entry["value"])
-        except (TypeError, ValueError):
-            raise RecordError(f"unreadable value {entry['value']!r} for {entry['row']} at {entry['where']}") from None
-        values.setdefault(entry["row"], {})[(match[1], int(match[2]))] = value
-    return values
+            return int(figures["trim_code"]), float(figures["error_step"]), float(figures["offset_mv"])
+        except ValueError:
+            raise RecordError(f"unreadable figures {figures}") from None
+    failed = FAILED.search(text)
+    if failed:
+        return failed[1]
+    raise RecordError("a run printed neither its figures nor a failure")
 
 
-def seeds(values):
-    """Per sample and corner: code, error (step), and the offset at count 0 (step), which holds the
-    drift from the trim point and the trim residual."""
+def read_runs(folder):
+    """{sample: {corner: result of read_run}} from the runs' folders CORNER_sample_N/command.log."""
     table = {}
-    for corner in CORNERS:
-        for row in ("drift_error", "drift_offset", "drift_code"):
-            if not any(key[0] == corner for key in values.get(row, {})):
-                raise RecordError(f"no {row} values at {corner}")
-        for (where, sample), error in values["drift_error"].items():
-            if where != corner:
-                continue
-            try:
-                offset = values["drift_offset"][(corner, sample)]
-                code = values["drift_code"][(corner, sample)]
-            except KeyError as missing:
-                raise RecordError(f"sample {sample} at {corner} lacks {missing}") from None
-            table.setdefault(sample, {})[corner] = (int(code), error, abs(offset) / STEP_MV)
+    for run in sorted(Path(folder).iterdir()):
+        match = RUN.match(run.name)
+        if not match or match[1] not in CORNERS:
+            continue
+        log = run / "command.log"
+        if not log.exists():
+            raise RecordError(f"{run.name} has no command.log")
+        try:
+            table.setdefault(int(match[2]), {})[match[1]] = read_run(log.read_text())
+        except RecordError as error:
+            raise RecordError(f"{run.name}: {error}") from None
     incomplete = [sample for sample, corners in table.items() if set(corners) != set(CORNERS)]
     if incomplete or not table:
-        raise RecordError(f"samples missing a corner: {incomplete}" if incomplete else "no samples")
+        raise RecordError(f"samples missing a corner: {incomplete}" if incomplete else "no runs")
     return table
 
 
 def worst(table, corner, index):
-    return max(table[sample][corner][index] for sample in table)
+    """Largest error (index 1) or absolute offset in steps (index 2) among the runs that finished."""
+    values = [table[sample][corner] for sample in table if not isinstance(table[sample][corner], str)]
+    if not values:
+        raise RecordError(f"no run finished at {corner}")
+    return max(abs(value[index]) / (STEP_MV if index == 2 else 1) for value in values)
 
 
 def markdown(table, command, date):
     lines = ["# Drift after trim", "",
              f"Run on {date} with the read-out extracted and the other blocks from their schematics, outside CI, by "
-             "`make drift`:", "", f"    {command}", "",
+             "`make drift`, and written by `scripts/drift_table.py` from each run's output:", "", f"    {command}", "",
              "Each mismatch seed is trimmed at 25 C and 1.0 V on its process (fs, ss), and counts 0 and 16 are then run "
              "with that code at fs (85 C, 0.9 V) and ss (0 C, 0.9 V). The error is the largest distance from the ideal "
              f"line at those counts (row mac_error, {ERROR_LIMIT} step). The offset is the error at count 0, which "
              "holds the drift from the trim point and the trim residual (up to half an LSB, 0.06 step), and is set "
              f"against the drift term of the error budget ({DRIFT_BUDGET} step), so it overstates the drift. Entries "
-             "over a limit are marked with an asterisk.", "",
+             "over a limit are marked with an asterisk; a run that failed is listed with the reason it printed.", "",
              "| seed | code fs | error fs (step) | offset fs (step) | code ss | error ss (step) | offset ss (step) |",
              "|---|---|---|---|---|---|---|"]
-    failures = {"error": 0, "drift": 0}
+    counts = {"error": 0, "drift": 0, "failed": 0}
+    failures = []
     for sample in sorted(table):
         cells = [str(sample)]
         for corner in CORNERS:
-            code, error, drift = table[sample][corner]
-            failures["error"] += error > ERROR_LIMIT
-            failures["drift"] += drift > DRIFT_BUDGET
+            result = table[sample][corner]
+            if isinstance(result, str):
+                counts["failed"] += 1
+                failures.append(f"- seed {sample} at {corner}: {result}")
+                cells += ["failed", "failed", "failed"]
+                continue
+            code, error, offset_mv = result
+            drift = abs(offset_mv) / STEP_MV
+            counts["error"] += error > ERROR_LIMIT
+            counts["drift"] += drift > DRIFT_BUDGET
             cells += [str(code), f"{error:.3f}{'*' if error > ERROR_LIMIT else ''}",
                       f"{drift:.3f}{'*' if drift > DRIFT_BUDGET else ''}"]
         lines.append("| " + " | ".join(cells) + " |")
-    count = len(table) * len(CORNERS)
-    lines += ["", f"Worst error {max(worst(table, corner, 1) for corner in CORNERS):.3f} step, worst offset "
-              f"{max(worst(table, corner, 2) for corner in CORNERS):.3f} step. Of {count} runs, {failures['error']} "
-              f"exceed {ERROR_LIMIT} step and {failures['drift']} have an offset over the {DRIFT_BUDGET} step drift term.", ""]
+    total = len(table) * len(CORNERS)
+    lines += ["", f"Of {total} runs, {counts['failed']} failed, {counts['error']} exceed {ERROR_LIMIT} step and "
+              f"{counts['drift']} have an offset over the {DRIFT_BUDGET} step drift term. Among the runs that "
+              f"finished, the worst error is {max(worst(table, corner, 1) for corner in CORNERS):.3f} step and the "
+              f"worst offset {max(worst(table, corner, 2) for corner in CORNERS):.3f} step.", ""]
+    if failures:
+        lines += ["Failed runs:", ""] + failures + [""]
     return "\n".join(lines)
 
 
 def main(argv):
     if len(argv) != 3:
-        print("usage: drift_table.py VALUES_CSV COMMAND", file=sys.stderr)
+        print("usage: drift_table.py RUNS_FOLDER COMMAND", file=sys.stderr)
         return 2
     try:
-        with open(argv[1], newline="") as handle:
-            table = seeds(read_values(handle))
+        table = read_runs(argv[1])
+        text = markdown(table, argv[2], datetime.now(timezone.utc).strftime("%Y-%m-%d"))
     except (OSError, RecordError) as error:
         print(f"drift record failed: {error}", file=sys.stderr)
         return 1
-    print(markdown(table, argv[2], datetime.now(timezone.utc).strftime("%Y-%m-%d")), end="")
+    print(text, end="")
     return 0
 
 

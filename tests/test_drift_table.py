@@ -1,5 +1,5 @@
-import io
 import sys
+import tempfile
 import unittest
 from pathlib import Path
 
@@ -7,65 +7,87 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 import drift_table  # noqa: E402
 
 
-def values_csv(entries):
-    lines = ["row,where,value,unit,netlist"]
-    lines += [f"{row},{where},{value},step,schematic" for row, where, value in entries]
-    return io.StringIO("\n".join(lines) + "\n")
+def output(code=12, error=0.2, offset=1.4):
+    return (f"count 0: out 251.40 mV, error +0.050 step\ntrim_code = {code}\noffset_mv = {offset}\n"
+            f"gain_error_pct = -0.9\nerror_step = {error}\n")
 
 
-def one_seed(sample=1, error_fs=0.2, error_ss=0.1, offsets=(1.4, -2.8), codes=(12, 19)):
-    offset_fs, offset_ss = offsets
-    return [("drift_error", f"fs sample {sample}", error_fs), ("drift_error", f"ss sample {sample}", error_ss),
-            ("drift_offset", f"fs sample {sample}", offset_fs), ("drift_offset", f"ss sample {sample}", offset_ss),
-            ("drift_code", f"fs sample {sample}", codes[0]), ("drift_code", f"ss sample {sample}", codes[1]),
-            ("drift_error", '"fs, sigma of 20 samples"', 0.05)]
+FAILED = "mac bench failed: ngspice failed in mac_trim; see /somewhere/mac_trim.log\n"
+
+
+class Runs:
+    """Run folders CORNER_sample_N/command.log in a temporary directory."""
+
+    def __init__(self, logs):
+        self.folder = tempfile.TemporaryDirectory()
+        for name, text in logs.items():
+            run = Path(self.folder.name) / name
+            run.mkdir()
+            if text is not None:
+                (run / "command.log").write_text(text)
+
+    def table(self):
+        return drift_table.read_runs(self.folder.name)
+
+
+def one_seed(sample=1, fs=None, ss=None):
+    return {f"fs_sample_{sample}": output() if fs is None else fs,
+            f"ss_sample_{sample}": output(code=19, error=0.1, offset=-2.8) if ss is None else ss}
 
 
 class Table(unittest.TestCase):
     def test_known_drift(self):
-        table = drift_table.seeds(drift_table.read_values(values_csv(one_seed())))
-        code, error, drift = table[1]["fs"]
+        table = Runs(one_seed()).table()
+        code, error, offset = table[1]["fs"]
         self.assertEqual(code, 12)
         self.assertAlmostEqual(error, 0.2)
-        self.assertAlmostEqual(drift, 0.05)
-        self.assertAlmostEqual(table[1]["ss"][2], 0.1)
+        self.assertAlmostEqual(drift_table.worst(table, "fs", 2), 0.05)
+        self.assertAlmostEqual(drift_table.worst(table, "ss", 2), 0.1)
 
     def test_worst_in_both_orders(self):
         for first, second in ((0.45, 0.1), (0.1, 0.45)):
-            entries = one_seed(1, error_fs=first) + one_seed(2, error_fs=second)
-            table = drift_table.seeds(drift_table.read_values(values_csv(entries)))
-            self.assertAlmostEqual(drift_table.worst(table, "fs", 1), 0.45)
+            logs = {**one_seed(1, fs=output(error=first)), **one_seed(2, fs=output(error=second))}
+            self.assertAlmostEqual(drift_table.worst(Runs(logs).table(), "fs", 1), 0.45)
 
-    def test_failures_counted(self):
-        entries = one_seed(1, error_fs=0.45, offsets=(3.0, 0.0)) + one_seed(2)
-        text = drift_table.markdown(drift_table.seeds(drift_table.read_values(values_csv(entries))), "cmd", "date")
+    def test_limits_counted(self):
+        logs = {**one_seed(1, fs=output(error=0.45, offset=3.0)), **one_seed(2)}
+        text = drift_table.markdown(Runs(logs).table(), "cmd", "date")
         self.assertIn("0.450*", text)
         self.assertIn("0.107*", text)
-        self.assertIn("Of 4 runs, 1 exceed 0.4 step and 2 have an offset over", text)
+        self.assertIn("Of 4 runs, 0 failed, 1 exceed 0.4 step and 3 have an offset over", text)
 
-    def test_missing_offset_fails(self):
-        entries = [entry for entry in one_seed() if entry[:2] != ("drift_offset", "fs sample 1")]
-        with self.assertRaises(drift_table.RecordError):
-            drift_table.seeds(drift_table.read_values(values_csv(entries)))
+    def test_failed_run_stays_in_the_table(self):
+        logs = {**one_seed(1, ss=FAILED), **one_seed(2)}
+        text = drift_table.markdown(Runs(logs).table(), "cmd", "date")
+        self.assertIn("| 1 | 12 | 0.200 | 0.050 | failed | failed | failed |", text)
+        self.assertIn("- seed 1 at ss: ngspice failed in mac_trim", text)
+        self.assertIn("Of 4 runs, 1 failed", text)
 
-    def test_missing_corner_fails(self):
-        entries = [entry for entry in one_seed() if not entry[1].startswith("ss")]
+    def test_every_run_failed_at_a_corner_fails(self):
         with self.assertRaises(drift_table.RecordError):
-            drift_table.seeds(drift_table.read_values(values_csv(entries)))
+            drift_table.markdown(Runs(one_seed(ss=FAILED)).table(), "cmd", "date")
+
+    def test_garbled_output_fails(self):
+        with self.assertRaises(drift_table.RecordError):
+            Runs(one_seed(fs="trim_code = 12\nerror_step = 0.2\n")).table()
 
     def test_garbled_value_fails(self):
-        entries = one_seed()
-        entries[0] = ("drift_error", "fs sample 1", "nan-ish")
         with self.assertRaises(drift_table.RecordError):
-            drift_table.read_values(values_csv(entries))
+            Runs(one_seed(fs=output(error="nan-ish"))).table()
 
-    def test_wrong_columns_fail(self):
+    def test_missing_log_fails(self):
+        logs = one_seed()
+        logs["fs_sample_1"] = None
         with self.assertRaises(drift_table.RecordError):
-            drift_table.read_values(io.StringIO("a,b\n1,2\n"))
+            Runs(logs).table()
 
-    def test_empty_table_fails(self):
+    def test_missing_corner_fails(self):
         with self.assertRaises(drift_table.RecordError):
-            drift_table.seeds(drift_table.read_values(values_csv([])))
+            Runs({"fs_sample_1": output()}).table()
+
+    def test_no_runs_fail(self):
+        with self.assertRaises(drift_table.RecordError):
+            Runs({}).table()
 
 
 if __name__ == "__main__":

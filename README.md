@@ -140,10 +140,23 @@ script (`make rules`), and run `signoff run` on every configuration in `signoff/
 
     make test
 
-`.ci/run` runs the same from a clean clone; it takes about CI_MINUTES minutes on 8 cores.
+`.ci/run` runs the same from a clean clone; it took 2291 s (38 minutes) on 8 cores in the clean-clone run of commit c004288, with nothing else running.
 
-Records too long for CI are make targets that write their result into `doc/`. Of these, only the
-crossings have been recorded so far, without the wake bench; the others stand in `signoff/pending`.
+Records too long for CI are make targets that write their result into `doc/`, with the command and
+the date. All four were run on 2026-12-25, with the read-out extracted and the other blocks from their
+schematics:
+
+- crossings: every row met at ss, at ff with 0.9 V and at the two crossings of passives against
+  transistors (loop, comparator, DAC, start-up and wake benches); the slowest wake is 704 ns (code 31,
+  ff at 1.1 V with wcs passives), so the stretch row wake_fast is missed there as well.
+- drift: 20 seeds trimmed at 25 C and 1.0 V, then run at fs (85 C, 0.9 V) and ss (0 C, 0.9 V): 38 of
+  40 runs finished, none over mac_error's 0.4 step (worst 0.250 step at fs), and 8 have an offset at
+  count 0 over the budget's 0.07 step drift term (worst 0.101 step; the figure also holds the trim
+  residual). Two runs failed at the operating point in power-down, an open failure listed in
+  `signoff/pending`.
+- zero-seeds: 10 draws of another seed at tt, none stopped, worst trimmed zero-count error 4.16 mV.
+- readback-seed: no read-back error on any of CI's first six draws at tt, the sixth with +23.8 mV
+  before trim (code 10 found and fused).
 
 | target | record | what it runs |
 |---|---|---|

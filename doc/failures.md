@@ -210,7 +210,7 @@ or less resting forward bias on the pair (its replica bias, R3); both reopen eve
 and its drawn layout. The plate driver stays at 2.5 um, and the row stays open at 0.024 step, its best
 figure; the charge is inside mac_error at every corner (0.116 step at worst against 0.4).
 
-## Operating point lost on mismatch draws, and a stimulus left dead (C12)
+## Operating point lost on mismatch draws, and a stimulus left dead (C12, open)
 
 The first run of `make drift` stopped on its sixth ss sample: the mac bench's trim run (ss, 25 C,
 1.0 V, mismatch seed 6) ended at the initial time point with "Transient op failed, timestep too
@@ -240,7 +240,14 @@ rshunt=1e14`. Fixes:
   already fail on a column left in power-down (read-back errors, no wake, wrong codes).
 
 `make zero-seeds` and `make readback-seed` were recorded before these options; their runs had
-converged without the fallback. The drift record was run again from the start.
+converged without the fallback. The drift record was run again from the start, and lost two other
+draws of its 40 runs (`doc/drift.md`): the trim run of fs seed 6 ended as the first one had (Newton,
+gmin and source stepping, then the transient fallback, all failed), and the count run of ss seed 10
+converged only by the fallback, left PD undefined, and was stopped by the new PD check instead of
+printing an error of 16 steps. The options only move the failures to other draws, so the entry stays
+open: the next step is to start the column benches from a supply ramp, so that the operating point is
+taken with the column unpowered, as at a real power-on, and the leakage-set nodes are reached in
+time. It is listed in `signoff/pending` (`power-down-op`).
 
 ## Clean-clone run with lighter wire loads
 
