@@ -257,3 +257,12 @@ The clean-clone run of `.ci/run` after the column's SUM and OUT wire estimates w
 wake bench overran its 10-minute limit at every corner while records ran on the same machine. The
 estimates are back at 25 and 10 fF, with which every one of the 20 samples ran in the full run before,
 and the wake bench has 20 minutes.
+
+## Column bench over its time limit
+
+The clean-clone run of `.ci/run` on commit 1093b5f failed: the column bench had not finished at any
+of its five corners after its 20 minutes. The drift record ran on three more cores at the same time
+(load 11 on 8 cores), and the 1e14 ohm node shunts of the operating-point fix make a transient about
+20% slower (the supply bench took 224 s before and 273 s after, at similar load). The column bench
+had taken 675 s in the last full run. Fix: the column bench's limit is 30 minutes, and `.ci/run` is
+run with nothing else on the machine.
