@@ -184,8 +184,9 @@ says so, and its test stands in ``signoff/pending``.
      - As C4 for the first. The second is searched for outside CI by ``make zero-seeds`` and
        ``make drift``; the stops found there are operating points taken in power-down, where many
        nodes are set only by leakage. More Newton iterations and a 1e14 ohm shunt on every node
-       (``itl1=300 rshunt=1e14``) help on the draws that stopped, and the benches whose figure would
-       pass on a column left in power-down need PD's release (``doc/failures.md``).
+       (``itl1=300 rshunt=1e14``) only moved the failures to other draws and were taken out again;
+       the benches whose figure would pass on a column left in power-down need PD's release
+       (``doc/failures.md``).
      - Row comparator_offset; ``make zero-seeds`` (``doc/zero_seeds.md``: 10 draws of another seed
        at tt, none stopped, worst trimmed error 4.16 mV). Still open (pending ``power-down-op``):
        the third ``make drift`` lost 2 of its 40 runs to the operating point; a supply ramp at the

@@ -152,7 +152,7 @@ schematics:
 - drift: 20 seeds trimmed at 25 C and 1.0 V, then run at fs (85 C, 0.9 V) and ss (0 C, 0.9 V): 38 of
   40 runs finished, none over mac_error's 0.4 step (worst 0.250 step at fs), and 8 have an offset at
   count 0 over the budget's 0.07 step drift term (worst 0.101 step; the figure also holds the trim
-  residual). Two runs failed at the operating point in power-down, an open failure listed in
+  residual). The record ran with `itl1=300 rshunt=1e14` in the options, since taken out. Two runs failed at the operating point in power-down, an open failure listed in
   `signoff/pending`.
 - zero-seeds: 10 draws of another seed at tt, none stopped, worst trimmed zero-count error 4.16 mV.
 - readback-seed: no read-back error on any of CI's first six draws at tt, the sixth with +23.8 mV

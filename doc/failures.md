@@ -231,9 +231,9 @@ power-down. The deck of sample 12 (`op` only, then 1.6 us) converged without the
 source steps; samples 12 and 14 and the trim run of sample 6 all converge with `itl1=300
 rshunt=1e14`. Fixes:
 
-- `itl1=300 rshunt=1e14` in the `[spice]` options of `signoff/betwixt.toml`. A 1e14 ohm shunt
-  carries 5 fA at 0.5 V, under the leakage that sets the power-down nodes and six orders under the
-  power-down current row; gmin was not raised, because it adds conductance across every junction.
+- `itl1=300 rshunt=1e14` in the `[spice]` options of `signoff/betwixt.toml` (taken out again, see
+  below). A 1e14 ohm shunt carries 5 fA at 0.5 V, under the leakage that sets the power-down nodes;
+  gmin was not raised, because it adds conductance across every junction.
 - The benches whose figure would pass on a dead stimulus now need PD's release: the zero and supply
   decks tie their figures to a `when` measure of PD's falling edge (a figure that uses a failed
   measure is void), and the mac bench fails without it. The column, wake, pd and rounding benches
@@ -248,6 +248,15 @@ printing an error of 16 steps. The options only move the failures to other draws
 open: the next step is to start the column benches from a supply ramp, so that the operating point is
 taken with the column unpowered, as at a real power-on, and the leakage-set nodes are reached in
 time. It is listed in `signoff/pending` (`power-down-op`).
+
+The clean-clone run of `.ci/run` on commit 27f12d4, with `itl1=300 rshunt=1e14`, then missed the row
+function at ff by one error: the column bench's first search found code 17 and its second, after PD
+was raised in the middle of a search, code 16, while every earlier run with the default options had
+found 17 twice. With no mismatch the ff offset lies near the boundary of codes 16 and 17, and the
+options moved the comparator's decision there. Since the options only moved the operating point's
+failures to other draws, they were taken out again, and the `[spice]` options are those of the last
+green clean-clone run (`method=gear reltol=5e-4`). The PD checks stay. The drift record in
+`doc/drift.md` was run with `itl1=300 rshunt=1e14`.
 
 ## Clean-clone run with lighter wire loads
 
@@ -265,4 +274,4 @@ of its five corners after its 20 minutes. The drift record ran on three more cor
 (load 11 on 8 cores), and the 1e14 ohm node shunts of the operating-point fix make a transient about
 20% slower (the supply bench took 224 s before and 273 s after, at similar load). The column bench
 had taken 675 s in the last full run. Fix: the column bench's limit is 30 minutes, and `.ci/run` is
-run with nothing else on the machine.
+run with nothing else on the machine (the shunts were later taken out, see the entry above).
