@@ -275,3 +275,11 @@ of its five corners after its 20 minutes. The drift record ran on three more cor
 20% slower (the supply bench took 224 s before and 273 s after, at similar load). The column bench
 had taken 675 s in the last full run. Fix: the column bench's limit is 30 minutes, and `.ci/run` is
 run with nothing else on the machine (the shunts were later taken out, see the entry above).
+
+## Drift table lost with one failed run
+
+The first `make drift` wrote no table: `scripts/drift_table.py` read signoff's values.csv, which
+holds no value of a row once any of its runs fails, so one stopped run out of 40 emptied the record,
+and the make recipe left an empty `doc/drift.md`. Fix: the table reads the mac bench's own output in
+each run's folder and lists a failed run with the reason it printed, and the recipe writes to
+`build/records/` and moves the table into `doc/` only when it was made.
