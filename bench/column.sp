@@ -6,7 +6,7 @@ betwixt-sum column: write, read back, trim twice around a power-down, popcount
 .include common/column_bench.sp
 .param vdd=1.0
 
-Vdd VDD 0 {vdd}
+Vdd VDD 0 PWL(0 0 {bench_ramp} {vdd})
 Vclk CLK_SOURCE 0 PULSE(0 {vdd} 0 1n 1n 199n 400n)
 Xclk CLK CLK_SOURCE VBENCH 0 sg13g2_buf_4
 .model stimulus d_source(input_file="$ROOT/bench/stimulus/column.vec")
@@ -16,7 +16,8 @@ Xclk CLK CLK_SOURCE VBENCH 0 sg13g2_buf_4
 .control
 save v(vdd) v(out) v(vbase) v(tdone) v(tc4) v(tc3) v(tc2) v(tc1) v(tc0) v(xmacro.d4) v(xmacro.d3) v(xmacro.d2) v(xmacro.d1) v(xmacro.d0)
 run
-let half = v(vdd)[0] / 2
+* half the supply at its final level: the supply rises from 0 at the start
+let half = v(vdd)[length(v(vdd)) - 1] / 2
 compose samples values 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 47 48 49 50 51 52 53
 compose expected values 0 1 0 1 0 0 1 1 1 0 1 0 0 1 1 0 1 0 9 0 5 4 3 9
 setplot tran1

@@ -5,7 +5,7 @@ betwixt-sum mac, second run: counts 0 to 16 at the corner with the fused code
 .include common/drivers.sp
 .include common/column_bench.sp
 
-Vdd VDD 0 {vdd}
+Vdd VDD 0 PWL(0 0 {bench_ramp} {vdd})
 Vclk CLK_SOURCE 0 PULSE(0 {vdd} 0 1n 1n 199n 400n)
 Xclk CLK CLK_SOURCE VBENCH 0 sg13g2_buf_4
 .model stimulus d_source(input_file="mac_count.vec")
@@ -15,10 +15,11 @@ Xclk CLK CLK_SOURCE VBENCH 0 sg13g2_buf_4
 .control
 run
 
-* PD's release: a stimulus left undefined (ngspice's transient operating point can leave the
-* digital sources unstarted) never releases it, and the bench then fails for want of this figure
-let half = v(vdd)[0] / 2
-meas tran pd_release when v(pd)=$&half fall=1
+* PD's release, after the first microsecond: a stimulus left undefined (ngspice's transient operating
+* point can leave the digital sources unstarted) never releases it, and the bench then fails for want
+* of this figure; half the supply is taken at its final level, as the supply rises from 0
+let half = v(vdd)[length(v(vdd)) - 1] / 2
+meas tran pd_release when v(pd)=$&half fall=1 td=1u
 
 * summing-node dip and forward bias of the pair's source-well junctions while counting
 let tail = v(xmacro.xcolumn.xreadout.xota.t)

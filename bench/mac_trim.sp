@@ -5,7 +5,7 @@ betwixt-sum mac, first run: one trim search at 25 C and 1.0 V
 .include common/drivers.sp
 .include common/column_bench.sp
 
-Vdd VDD 0 {vdd}
+Vdd VDD 0 PWL(0 0 {bench_ramp} {vdd})
 Vclk CLK_SOURCE 0 PULSE(0 {vdd} 0 1n 1n 199n 400n)
 Xclk CLK CLK_SOURCE VBENCH 0 sg13g2_buf_4
 .model stimulus d_source(input_file="mac_trim.vec")

@@ -3,14 +3,15 @@ betwixt-sum trim rounding: the comparator's reference a quarter LSB either side 
 .include common/drivers.sp
 .param vdd=1.0
 
-Vdd VDD 0 {vdd}
-Vbench VBENCH 0 {vdd}
-Xrefs 0 IREF VREF VBASE bench_refs
+* supplies and references rise from 0 over bench_ramp, so the operating point is the unpowered one
+Vdd VDD 0 PWL(0 0 {bench_ramp} {vdd})
+Vbench VBENCH 0 PWL(0 0 {bench_ramp} {vdd})
+Xrefs 0 IREF VREF VBASE bench_refs powerup=1
 Vclk CLK_SOURCE 0 PULSE(0 {vdd} 0 1n 1n 199n 400n)
 Xclk CLK CLK_SOURCE VBENCH 0 sg13g2_buf_4
 
 * the comparator's reference: a copy of the VBASE network, stepped by 0.6 mV before each search
-Vref REF_SOURCE 0 PWL(0 0.24820 6950n 0.24820 6955n 0.24880 10150n 0.24880 10155n 0.24940 13350n 0.24940 13355n 0.25000 16550n 0.25000 16555n 0.25060 19750n 0.25060 19755n 0.25120 22950n 0.25120 22955n 0.25180)
+Vref REF_SOURCE 0 PWL(0 0 {bench_ramp} 0.24820 6950n 0.24820 6955n 0.24880 10150n 0.24880 10155n 0.24940 13350n 0.24940 13355n 0.25000 16550n 0.25000 16555n 0.25060 19750n 0.25060 19755n 0.25120 22950n 0.25120 22955n 0.25180)
 XRref REF_SOURCE REF 0 rppd w=1u l=3.8u
 XCref REF 0 cap_cmim w=18.2u l=18.2u
 XCbase VBASE 0 cap_cmim w=18.2u l=18.2u
@@ -63,7 +64,8 @@ Xadc OUT 0 bench_adc_load
 .control
 save v(out) v(ref) v(vdd) v(tdone) v(tc4) v(tc3) v(tc2) v(tc1) v(tc0)
 run
-let half = v(vdd)[0] / 2
+* half the supply at its final level: the supply rises from 0 at the start
+let half = v(vdd)[length(v(vdd)) - 1] / 2
 
 * staircase: OUT at count 0 in normal operation for codes 14 to 18
 let levels = vector(5)

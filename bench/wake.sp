@@ -6,7 +6,7 @@ betwixt-sum wake: count 8 applied, PD released 40 ns after a clock rise, at fuse
 .include common/column_bench.sp
 .param vdd=1.0
 
-Vdd VDD 0 {vdd}
+Vdd VDD 0 PWL(0 0 {bench_ramp} {vdd})
 Vclk CLK_SOURCE 0 PULSE(0 {vdd} 0 1n 1n 199n 400n)
 Xclk CLK CLK_SOURCE VBENCH 0 sg13g2_buf_4
 .model stimulus d_source(input_file="$ROOT/bench/stimulus/wake.vec")
@@ -16,7 +16,8 @@ Xclk CLK CLK_SOURCE VBENCH 0 sg13g2_buf_4
 .control
 save v(vdd) v(out) v(pd)
 run
-let half = v(vdd)[0] / 2
+* half the supply at its final level: the supply rises from 0 at the start
+let half = v(vdd)[length(v(vdd)) - 1] / 2
 let times = time
 let level = v(out)
 compose releases values 4 12 20

@@ -6,7 +6,7 @@ betwixt-sum zero count: offset at mid code, then trim, then count 0 with the fus
 .include common/column_bench.sp
 .param vdd=1.0
 
-Vdd VDD 0 {vdd}
+Vdd VDD 0 PWL(0 0 {bench_ramp} {vdd})
 Vclk CLK_SOURCE 0 PULSE(0 {vdd} 0 1n 1n 199n 400n)
 Xclk CLK CLK_SOURCE VBENCH 0 sg13g2_buf_4
 .model stimulus d_source(input_file="$ROOT/bench/stimulus/zero.vec")
@@ -17,9 +17,10 @@ Xclk CLK CLK_SOURCE VBENCH 0 sg13g2_buf_4
 .meas tran base_pretrim find v(vbase) at=2.397u
 .meas tran out_trimmed find v(out) at=6.397u
 .meas tran base_trimmed find v(vbase) at=6.397u
-* PD's release: a stimulus left undefined (ngspice's transient operating point can leave the
-* digital sources unstarted) never releases it and holds OUT at VBASE; the figures are then void
-.meas tran pd_release when v(pd)='vdd/2' fall=1
+* PD's release, after the first microsecond: a stimulus left undefined (ngspice's transient
+* operating point can leave the digital sources unstarted) never releases it and holds OUT at
+* VBASE; the figures are then void
+.meas tran pd_release when v(pd)='vdd/2' fall=1 td=1u
 .meas tran offset_pretrim_mv param='(out_pretrim - base_pretrim) * 1e3 + 0 * pd_release'
 .meas tran untrimmed_mv param='abs(offset_pretrim_mv)'
 .meas tran error_mv param='abs(out_trimmed - base_trimmed) * 1e3 + 0 * pd_release'

@@ -27,7 +27,11 @@ class Runs:
                 (run / "command.log").write_text(text)
 
     def table(self):
-        return drift_table.read_runs(self.folder.name)
+        """Reads the runs once, then removes the folder."""
+        try:
+            return drift_table.read_runs(self.folder.name)
+        finally:
+            self.folder.cleanup()
 
 
 def one_seed(sample=1, fs=None, ss=None):

@@ -43,20 +43,24 @@ Xbuf_act14 ACT14 act14_a VDD VSS sg13g2_buf_2
 Xbuf_act15 ACT15 act15_a VDD VSS sg13g2_buf_2
 .ends bench_buffers
 
-* bench references, each through its own source impedance
-.subckt bench_refs VSS IREF VREF VBASE
-Virail IRAIL VSS {vdd}
-Ibias RBIAS VSS dc 1u
+* bench references, each through its own source impedance; with powerup=1 every source rises
+* from 0 over bench_ramp with the supplies, so that a transient starts from an unpowered bench
+.subckt bench_refs VSS IREF VREF VBASE powerup=0
+Virail IRAIL VSS PWL(0 {vdd*(1-powerup)} {bench_ramp} {vdd})
+Ibias RBIAS VSS PWL(0 {1u*(1-powerup)} {bench_ramp} 1u)
 XMref RBIAS RBIAS IRAIL IRAIL sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMout IREF RBIAS IRAIL IRAIL sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XCbias RBIAS IRAIL cap_cmim w=25u l=25u
 * pin and wire of the reference current; without it the pd bench stopped at ff on RBIAS
 XCiref IREF VSS cparasitic c=20f
-Vvref VREF_SOURCE VSS 0.5
+Vvref VREF_SOURCE VSS PWL(0 {0.5*(1-powerup)} {bench_ramp} 0.5)
 XRvref VREF_SOURCE VREF VSS rppd w=4u l=1.5u
-Vvbase VBASE_SOURCE VSS 0.25
+Vvbase VBASE_SOURCE VSS PWL(0 {0.25*(1-powerup)} {bench_ramp} 0.25)
 XRvbase VBASE_SOURCE VBASE VSS rppd w=1u l=3.8u
 .ends bench_refs
+
+* supply ramp of the benches that start unpowered: done 10 ns before the first pin event
+.param bench_ramp=10n
 
 * tester's trim pins: the vector code until SELECT, then TRIM_CODE
 .subckt bench_trim_pins VDD VSS SELECT V4 V3 V2 V1 V0 C4 C3 C2 C1 C0 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
