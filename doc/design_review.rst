@@ -52,8 +52,8 @@ says so, and its test stands in ``signoff/pending``.
      - Unit current from a bulk-driven replica transconductor in ``bx_trim_dac``, at the pair's
        current density, driven by a kit-resistor fraction of VREF - VBASE.
      - Row dac_lsb at every corner; ``make drift`` (20 seeds trimmed at 25 C and 1.0 V on fs and ss,
-       run at fs, 85 C, 0.9 V and ss, 0 C, 0.9 V; ``doc/drift.md``): worst error 0.250 step in the
-       38 runs that finished, two lost to the operating point (see C12).
+       run at fs, 85 C, 0.9 V and ss, 0 C, 0.9 V; ``doc/drift.md``): all 40 runs finished, worst
+       error 0.281 step, 9 offsets at count 0 over the 0.07 step drift term (worst 0.104 step).
    * - R6
      - Every reset returns OUT to VBASE, so a wake measured as "OUT stays in the band" never ends,
        and the first valid sample comes 750 to 800 ns after release.
@@ -184,13 +184,16 @@ says so, and its test stands in ``signoff/pending``.
      - As C4 for the first. The second is searched for outside CI by ``make zero-seeds`` and
        ``make drift``; the stops found there are operating points taken in power-down, where many
        nodes are set only by leakage. More Newton iterations and a 1e14 ohm shunt on every node
-       (``itl1=300 rshunt=1e14``) only moved the failures to other draws and were taken out again;
-       the benches whose figure would pass on a column left in power-down need PD's release
+       (``itl1=300 rshunt=1e14``) only moved the failures to other draws and were taken out again.
+       The column benches and the rounding bench now start from an unpowered bench: every supply
+       and reference rises from 0 over 10 ns, so the operating point is the trivial one and the
+       power-down state is reached by the transient. The benches whose figure would pass on a
+       column left in power-down need PD's release after the first microsecond
        (``doc/failures.md``).
      - Row comparator_offset; ``make zero-seeds`` (``doc/zero_seeds.md``: 10 draws of another seed
-       at tt, none stopped, worst trimmed error 4.16 mV). Still open (pending ``power-down-op``):
-       the third ``make drift`` lost 2 of its 40 runs to the operating point; a supply ramp at the
-       start of the column benches is the next step.
+       at tt, none stopped, worst trimmed error 4.16 mV, run again after the ramp); ``make drift``
+       (``doc/drift.md``: all 40 runs of 20 seeds finished after the ramp, where
+       the run before it lost 2 to the operating point).
    * - D1
      - VPB carries 2.7 pF and is pulled from VDD by 1 uA, so a die far from mid code is 0.9 step off
        at the first samples after wake, which a wake bench at mid code cannot see.
@@ -208,10 +211,9 @@ says so, and its test stands in ``signoff/pending``.
        unfavourable sign passes 0.4 step.
      - high
      - The replica transconductor of R5, and a drift record at fs and ss.
-     - ``make drift`` (``doc/drift.md``): 38 of 40 runs finished, none over 0.4 step (worst 0.250
-       step at fs); 8 offsets at count 0 are over the 0.07 step drift term (worst 0.101 step), a
-       figure that also holds the trim residual of up to 0.06 step. Two runs failed at the
-       operating point (pending ``power-down-op``).
+     - ``make drift`` (``doc/drift.md``): all 40 runs finished, none over 0.4 step (worst 0.281
+       step at fs); 9 offsets at count 0 are over the 0.07 step drift term (worst 0.104 step), a
+       figure that also holds the trim residual of up to 0.06 step.
    * - D4
      - A read-back decoded against VBASE misreads a weight on a die whose offset before trim is over
        half a step.

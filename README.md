@@ -59,7 +59,7 @@ areas and estimated wire loads. No figure comes from a model yet.
 | wake: PD release to OUT within 0.25 step at count 8 | 1000 ns | 307 ns | 688 ns at ss | met |
 | wake_fast (stretch) | 400 ns | 307 ns | 688 ns at ss (tt and fs met) | missed |
 | phase_margin: read-out loop, worse of reset and compute | 55 deg | 80.5 deg | 73.3 deg at sf | met |
-| startup: ramp end to operating point | 2000 ns | 12 ns | 162 ns at ss | met |
+| startup: ramp end to operating point | 2000 ns | 4.5 ns | 95.5 ns at ss | met |
 | supply_current: active, 1.0 V | 120 uA | 60.6 uA | | met |
 | pd_current: power-down at ff, 1.1 V, 85 C | 200 nA | | 160.8 nA at ff | met |
 | noise: integrated output noise, .noise estimate (stretch) | 1000 uV | 2569 uV | 2873 uV at fs | missed |
@@ -84,13 +84,14 @@ Rows of the project, in the same run:
 | junction_charge: pair's bulk charge at count 16 | 0.02 step | | 0.024 step at fs | missed after three attempts, open |
 | readout_phase_margin (`signoff/readout.toml`, extracted) | 55 deg | 80.5 deg | 62.7 deg at ss with bcs passives | met |
 
-The figures come from `signoff run signoff/betwixt.toml` on 2026-12-25 (the junction row from
-`signoff sim signoff/betwixt.toml mac --corner fs` and `--corner ff` of the same day, and the last row
-from `signoff run signoff/readout.toml`). The read-out is extracted in every one of them, and the
-other blocks are their schematics. The drawn core measures 97 x 206 um (18949 um2) and adds 645 fF of
-wiring. The read-out loop in detail (tt, extracted, loop bench): A0 74 dB, compute crossover 5.4 MHz,
-input pair V_SD 178 mV, source-well forward bias 262 mV at rest and up to 375 mV while the plates fall
-(mac bench). The trimmed transfer at tt has an offset of 1.7 mV and a gain error of -0.6%. The open
+The figures come from `signoff run signoff/betwixt.toml` on 2026-12-25 (the junction row from `signoff
+sim signoff/betwixt.toml mac --corner fs` and `--corner ff` of the same day, the start-up row from
+`signoff sim signoff/betwixt.toml startup` once the column benches started from an unpowered bench, and
+the last row from `signoff run signoff/readout.toml`). The read-out is extracted in every one of them,
+and the other blocks are their schematics. The drawn core measures 97 x 206 um (18949 um2) and adds 645
+fF of wiring. The read-out loop in detail (tt, extracted, loop bench): A0 74 dB, compute crossover 5.4
+MHz, input pair V_SD 178 mV, source-well forward bias 262 mV at rest and up to 375 mV while the plates
+fall (mac bench). The trimmed transfer at tt has an offset of 1.7 mV and a gain error of -0.6%. The open
 rows and parts are listed in `signoff/pending` with their reasons, the design failures met so far in
 `doc/failures.md`, and the review's cases with their tests in `doc/design_review.rst`.
 
@@ -140,7 +141,7 @@ script (`make rules`), and run `signoff run` on every configuration in `signoff/
 
     make test
 
-`.ci/run` runs the same from a clean clone; it took 2291 s (38 minutes) on 8 cores in the clean-clone run of commit c004288, with nothing else running.
+`.ci/run` runs the same from a clean clone; it took 2588 s (43 minutes) on 8 cores in the clean-clone run of commit b2abf26, with nothing else running.
 
 Records too long for CI are make targets that write their result into `doc/`, with the command and
 the date. All four were run on 2026-12-25, with the read-out extracted and the other blocks from their
@@ -149,11 +150,10 @@ schematics:
 - crossings: every row met at ss, at ff with 0.9 V and at the two crossings of passives against
   transistors (loop, comparator, DAC, start-up and wake benches); the slowest wake is 704 ns (code 31,
   ff at 1.1 V with wcs passives), so the stretch row wake_fast is missed there as well.
-- drift: 20 seeds trimmed at 25 C and 1.0 V, then run at fs (85 C, 0.9 V) and ss (0 C, 0.9 V): 38 of
-  40 runs finished, none over mac_error's 0.4 step (worst 0.250 step at fs), and 8 have an offset at
-  count 0 over the budget's 0.07 step drift term (worst 0.101 step; the figure also holds the trim
-  residual). The record ran with `itl1=300 rshunt=1e14` in the options, since taken out. Two runs failed at the operating point in power-down, an open failure listed in
-  `signoff/pending`.
+- drift: 20 seeds trimmed at 25 C and 1.0 V, then run at fs (85 C, 0.9 V) and ss (0 C, 0.9 V): all 40
+  runs finished, none over mac_error's 0.4 step (worst 0.281 step at fs), and 9 have an offset at
+  count 0 over the budget's 0.07 step drift term (worst 0.104 step; the figure also holds the trim
+  residual).
 - zero-seeds: 10 draws of another seed at tt, none stopped, worst trimmed zero-count error 4.16 mV.
 - readback-seed: no read-back error on any of CI's first six draws at tt, the sixth with +23.8 mV
   before trim (code 10 found and fused).

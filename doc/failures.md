@@ -210,7 +210,7 @@ or less resting forward bias on the pair (its replica bias, R3); both reopen eve
 and its drawn layout. The plate driver stays at 2.5 um, and the row stays open at 0.024 step, its best
 figure; the charge is inside mac_error at every corner (0.116 step at worst against 0.4).
 
-## Operating point lost on mismatch draws, and a stimulus left dead (C12, open)
+## Operating point lost on mismatch draws, and a stimulus left dead (C12)
 
 The first run of `make drift` stopped on its sixth ss sample: the mac bench's trim run (ss, 25 C,
 1.0 V, mismatch seed 6) ended at the initial time point with "Transient op failed, timestep too
@@ -241,13 +241,10 @@ rshunt=1e14`. Fixes:
 
 `make zero-seeds` and `make readback-seed` were recorded before these options; their runs had
 converged without the fallback. The drift record was run again from the start, and lost two other
-draws of its 40 runs (`doc/drift.md`): the trim run of fs seed 6 ended as the first one had (Newton,
+draws of its 40 runs (the table committed with 17f98b5): the trim run of fs seed 6 ended as the first one had (Newton,
 gmin and source stepping, then the transient fallback, all failed), and the count run of ss seed 10
 converged only by the fallback, left PD undefined, and was stopped by the new PD check instead of
-printing an error of 16 steps. The options only move the failures to other draws, so the entry stays
-open: the next step is to start the column benches from a supply ramp, so that the operating point is
-taken with the column unpowered, as at a real power-on, and the leakage-set nodes are reached in
-time. It is listed in `signoff/pending` (`power-down-op`).
+printing an error of 16 steps. The options only move the failures to other draws.
 
 The clean-clone run of `.ci/run` on commit 27f12d4, with `itl1=300 rshunt=1e14`, then missed the row
 function at ff by one error: the column bench's first search found code 17 and its second, after PD
@@ -255,8 +252,25 @@ was raised in the middle of a search, code 16, while every earlier run with the 
 found 17 twice. With no mismatch the ff offset lies near the boundary of codes 16 and 17, and the
 options moved the comparator's decision there. Since the options only moved the operating point's
 failures to other draws, they were taken out again, and the `[spice]` options are those of the last
-green clean-clone run (`method=gear reltol=5e-4`). The PD checks stay. The drift record in
-`doc/drift.md` was run with `itl1=300 rshunt=1e14`.
+green clean-clone run (`method=gear reltol=5e-4`). The PD checks stay.
+
+Fix (commit 563e8dc): the column benches and the rounding bench start from an unpowered bench. The
+column's supply, the bench supply of the pin buffers and the clock buffer, and the reference sources
+(the bench current, VREF, VBASE) rise together from 0 over 10 ns, done 10 ns before the first pin
+event, with PD high from the first instant. Every source is then 0 at time 0, the operating point is
+the trivial one (no stepping, no fallback), and the power-down state is reached by the transient from
+a discharged column, as at a power-on. With the present options, a copy of ss seed 6's trim deck
+still stops at the operating point as it was; with the ramp it runs through and finds code 10, and
+ss seed 10's count deck converges at once and gives the figures of its fallback-free run. Ramping
+only VDD was not enough: the operating point with the bench supplies on and the column off took the
+fallback on ss seed 10's count deck, and PD's check was then passed by a stray crossing at 17 ns. So
+every source ramps, PD's fall is looked for only after the first microsecond (it is released at
+1.26 us or later), and the decks that took half the supply from its value at time 0 take it from the
+final value. At tt the zero, mac, column, wake, supply, pd and rounding benches gave the figures of
+the previous run (within 0.01 mV); start-up went from 11.5 to 4.5 ns (at ss from 161.5 to 95.5 ns), because the column's nodes now
+start discharged instead of at the operating point with the bench on.
+`make drift` was then run again from the start (`doc/drift.md`): all 40 runs finished, fs seed 6 and
+ss seed 10 among them.
 
 ## Clean-clone run with lighter wire loads
 
