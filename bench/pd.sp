@@ -5,8 +5,11 @@ betwixt-sum power-down current, trim logic as kit gates behind its header, then 
 .include common/drivers.sp
 .include common/column_bench.sp
 .param vdd=1.0
-
-Vdd VDD 0 PWL(0 0 {bench_ramp} {vdd})
+* starts from the operating point in power-down, the leakage equilibrium whose current this bench
+* measures; from a discharged column (the other column benches) the ff run stopped with "timestep
+* too small" at its second wake
+.param bench_powerup=0
+Vdd VDD 0 {vdd}
 Vclk CLK_SOURCE 0 PULSE(0 {vdd} 0 1n 1n 199n 400n)
 Xclk CLK CLK_SOURCE VBENCH 0 sg13g2_buf_4
 .model stimulus d_source(input_file="$ROOT/bench/stimulus/pd.vec")

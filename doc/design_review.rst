@@ -185,7 +185,7 @@ says so, and its test stands in ``signoff/pending``.
        ``make drift``; the stops found there are operating points taken in power-down, where many
        nodes are set only by leakage. More Newton iterations and a 1e14 ohm shunt on every node
        (``itl1=300 rshunt=1e14``) only moved the failures to other draws and were taken out again.
-       The column benches and the rounding bench now start from an unpowered bench: every supply
+       The column benches (not the pd bench) and the rounding bench now start unpowered: every supply
        and reference rises from 0 over 10 ns, so the operating point is the trivial one and the
        power-down state is reached by the transient. The benches whose figure would pass on a
        column left in power-down need PD's release after the first microsecond

@@ -1,7 +1,9 @@
 * the bench and the column start unpowered and rise together over bench_ramp: the operating point
-* is then the trivial one, and ngspice's fallback (which leaves the pin vectors unstarted) never runs
-Vbench VBENCH 0 PWL(0 0 {bench_ramp} {vdd})
-Xrefs 0 IREF VREF VBASE bench_refs powerup=1
+* is then the trivial one, and ngspice's fallback (which leaves the pin vectors unstarted) never runs.
+* A deck that sets bench_powerup=0 after this file starts from the operating point in power-down.
+.param bench_powerup=1
+Vbench VBENCH 0 PWL(0 {vdd*(1-bench_powerup)} {bench_ramp} {vdd})
+Xrefs 0 IREF VREF VBASE bench_refs powerup={bench_powerup}
 
 * pins from the vector file, each through a kit buffer
 Astim [pd_d trim_mode_d select_d trim4_d trim3_d trim2_d trim1_d trim0_d bl_d blb_d wl0_d wl1_d wl2_d wl3_d wl4_d wl5_d wl6_d wl7_d wl8_d wl9_d wl10_d wl11_d wl12_d wl13_d wl14_d wl15_d act0_d act1_d act2_d act3_d act4_d act5_d act6_d act7_d act8_d act9_d act10_d act11_d act12_d act13_d act14_d act15_d] stimulus

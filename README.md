@@ -51,7 +51,7 @@ areas and estimated wire loads. No figure comes from a model yet.
 | row | limit | typical (tt) | worst corner | status |
 |---|---|---|---|---|
 | function_typ: whole column at tt, wrong results | 0 | 0 | | met |
-| function: whole column at every corner | 0 | 0 | 0 at every corner | met |
+| function: whole column at every corner | 0 | 0 | 1 at ff (clean-clone run of 8964721; `doc/failures.md`) | missed, open |
 | mac_error_typ: MAC error after trim, counts 0 to 16 | 0.25 step | 0.064 step | | met |
 | mac_error: every corner | 0.4 step | 0.064 step | 0.116 step at sf | met |
 | zero_error: trimmed zero-count error, 20 mismatch samples | 7 mV | worst 2.75 mV | | met |

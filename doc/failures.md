@@ -254,7 +254,8 @@ options moved the comparator's decision there. Since the options only moved the 
 failures to other draws, they were taken out again, and the `[spice]` options are those of the last
 green clean-clone run (`method=gear reltol=5e-4`). The PD checks stay.
 
-Fix (commit 563e8dc): the column benches and the rounding bench start from an unpowered bench. The
+Fix (commit 563e8dc): the column benches and the rounding bench start from an unpowered bench (the
+pd bench has since gone back to its operating point, see the next entry). The
 column's supply, the bench supply of the pin buffers and the clock buffer, and the reference sources
 (the bench current, VREF, VBASE) rise together from 0 over 10 ns, done 10 ns before the first pin
 event, with PD high from the first instant. Every source is then 0 at time 0, the operating point is
@@ -271,6 +272,34 @@ the previous run (within 0.01 mV); start-up went from 11.5 to 4.5 ns (at ss from
 start discharged instead of at the operating point with the bench on.
 `make drift` was then run again from the start (`doc/drift.md`): all 40 runs finished, fs seed 6 and
 ss seed 10 among them.
+
+## Comparator threshold at ff on the nominal die's last compare (open)
+
+The clean-clone run of `.ci/run` on commit 8964721, the first with the benches started unpowered,
+missed the row function at ff by one error: the column bench's first search (every activation high,
+restarted right after a wake) found code 17, and its second (activations low) found 16. Its pd bench
+at ff also stopped with "timestep too small" at its second wake, with the error at the bench
+reference's RBIAS.
+
+Cause of the first, from copies of the ff deck with OUT, VBASE, STROBE, CMP and the DAC code written
+out, once as committed and once with the sources constant as before: at the last compare of each
+search the DAC is at code 17 and OUT sits 0.42 mV above VBASE in both decks and in both searches
+(+0.418 and +0.420 mV, the same to 1 uV between the decks). The correct decision there is "high",
+which drops the bit and gives 16: code 16 leaves 0.92 mV at OUT and code 17 2.46 mV (zero bench at
+ff), so 16 is the rounded code. The comparator read that input low in both searches of the old start
+and in the first search of the new one, and high in the second search of the new one. Its threshold
+at ff therefore lies at about +0.42 mV, within the simulator's noise of this die's last input, and
+any change of history moves the decision. The comparator bench checks decisions at +-1 and +-2 mV
+only; its kickback is 0.07 mV and the bench's input error under 0.2 mV at ff. The offset sigma over
+20 mismatch seeds is 1.42 mV, so on silicon this is a small part of the trim residual, but the row
+asks for the same code from both searches and the nominal ff die sits on the threshold. The row
+stays missed and open in `signoff/pending`; the next step is to find the comparator's systematic
+offset at ff (its input pair sees OUT on one side and the VBASE network on the other) and bring it
+under 0.1 mV. No attempt has been made yet.
+
+The pd bench now starts from the operating point in power-down again (`bench_powerup=0`): its
+figure is a leakage equilibrium, and its decks ran at every corner from that operating point before.
+At ff it then gives 160.85 nA and passes the wake check, as before the ramp.
 
 ## Clean-clone run with lighter wire loads
 
