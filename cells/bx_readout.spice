@@ -3,9 +3,10 @@
 Xbias VDD VSS IREF PD VBASE PDB PB NS VG VPB bx_bias
 Xota VDD VSS PDB PB NS VG VBASE SUM OUT BSTA BSTB bx_ota
 
-* feedback capacitor, 17 units of Cu, 419 fF
-* The drawn array adds about 21.6 fF of wiring between SUM and FB, so no eighteenth unit is
-* placed and Cf comes to 440 fF once extracted.
+* feedback capacitor, 17 units of Cu and one of 2.8 x 2.8 um
+* SUM's wiring is kept off the bottom plates, but the drawn array still adds about 9 fF between
+* SUM and FB, 5.2 fF of it the fringe of each unit's top plate onto its own Metal5 enclosure.
+* The fractional unit is 2.8 um rather than 3.7 um so that Cf, wiring included, stays at 17.86 Cu.
 XCF1 SUM FB cap_cmim w=4u l=4u
 XCF2 SUM FB cap_cmim w=4u l=4u
 XCF3 SUM FB cap_cmim w=4u l=4u
@@ -23,6 +24,7 @@ XCF14 SUM FB cap_cmim w=4u l=4u
 XCF15 SUM FB cap_cmim w=4u l=4u
 XCF16 SUM FB cap_cmim w=4u l=4u
 XCF17 SUM FB cap_cmim w=4u l=4u
+XCF18 SUM FB cap_cmim w=2.8u l=2.8u
 
 * reset switch and power-down clamp
 XMRS SUM RST FB VSS sg13_lv_nmos w=1.5u l=0.3u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; gate 0 and source near 0.25 V keep it shut when hot

@@ -83,10 +83,9 @@ CM1 OUT X   10 10
 CM2 OUT CZ  22 22
 """
 
-# 17 units, and the eighteenth place of the array left empty: the array's own wiring between SUM
-# and FB (about 21.6 fF extracted) takes the place of the 3.7 um unit of the schematic's first cut
+# 17 units of Cu and one of 2.8 x 2.8 um, after the schematic
 FEEDBACK_UNITS = 17
-FEEDBACK_PLACES = 18
+FEEDBACK_FRACTION = 2.8
 
 # rows from the bottom: type, then segments of well net and units
 # A unit is a device with all its fingers, DEVICE:N for N of its fingers, or dummy:L:W.
@@ -258,25 +257,42 @@ def place_capacitor(name, x, y):
 
 
 def place_feedback(x, y):
-    # Units sit in a ring of dummy units whose top plates drop to the shared Metal5 plate (FB).
+    # Every unit keeps its own Metal5 plate. The active plates (FB) are joined by bridges off SUM's
+    # tracks and SUM runs on TopMetal2, so no SUM wire lies over FB beyond the plates' own margins.
     columns, rows, pitch, unit = 8, 5, 5.6, 4.0
     x0, y0 = x + 2.0, y + 7.0
-    index = 0
+    right = x0 + (columns - 1) * pitch + unit
+    high = y0 + (rows - 1) * pitch + unit
+
+    def centre(column, row):
+        return x0 + column * pitch + unit / 2, y0 + row * pitch + unit / 2
+
+    # active places, the fractional unit in the middle row
+    active = [(column, row) for row in range(1, rows - 1) for column in range(1, columns - 1)]
+    fraction = (columns // 2 - 1, rows // 2)
+    if len(active) != FEEDBACK_UNITS + 1:
+        raise RuntimeError(f"feedback array has {len(active)} places")
+    for column, row in active:
+        cx, cy = centre(column, row)
+        size = FEEDBACK_FRACTION if (column, row) == fraction else unit
+        place_cap(size, size, cx - size / 2, cy - size / 2)
+        square("TopVia2", cx, cy, 0.9)
+
+    # bridges between active plates, below the row straps and left of the spine
+    for column, row in active:
+        cx, cy = centre(column, row)
+        if (column + 1, row) in active:
+            box("Metal5", cx + unit / 2, cy - 2.1, cx + pitch - unit / 2, cy - 1.1)
+        if (column, row + 1) in active:
+            box("Metal5", cx - 2.1, cy + unit / 2, cx - 1.1, cy + pitch - unit / 2)
+
+    # Dummies sit on VSS, both plates, with their own Metal5 ring: a dummy top plate on FB beside
+    # a unit would add its sidewall capacitance to Cf.
     for row in range(rows):
         for column in range(columns):
-            cx = x0 + column * pitch + unit / 2
-            cy = y0 + row * pitch + unit / 2
-            if 0 < row < rows - 1 and 0 < column < columns - 1:
-                index += 1
-                if index <= FEEDBACK_UNITS:
-                    place_cap(unit, unit, cx - unit / 2, cy - unit / 2)
-                else:
-                    box("TopMetal1", cx - 0.82, cy - 0.82, cx + 0.82, cy + 0.82)
-                if column < columns - 2:
-                    box("TopMetal1", cx, cy - 0.82, cx + pitch, cy + 0.82)
-                if row < rows - 2:
-                    box("TopMetal1", cx - 0.82, cy, cx + 0.82, cy + pitch)
+            if (column, row) in active:
                 continue
+            cx, cy = centre(column, row)
             place_cap(unit, unit, cx - unit / 2, cy - unit / 2)
             if column in (0, columns - 1):
                 side = -1 if column == 0 else 1
@@ -286,24 +302,33 @@ def place_feedback(x, y):
                 side = -1 if row == 0 else 1
                 box("TopMetal1", cx - 0.82, cy, cx + 0.82, cy + side * (unit / 2 + 1.63))
                 square("TopVia1", cx, cy + side * (unit / 2 + 1.0), 0.42)
-    if index != FEEDBACK_PLACES:
-        raise RuntimeError(f"feedback array has {index} places")
-    right = x0 + (columns - 1) * pitch + unit
-    high = y0 + (rows - 1) * pitch + unit
-    box("Metal5", x0 - 2.0, y0 - 2.0, right + 2.0, high + 2.0)
+    left, bottom = centre(1, 1)
+    last, top_row = centre(columns - 2, rows - 2)
+    hole = pya.DBox(left - unit / 2 - 1.0, bottom - unit / 2 - 1.0, last + unit / 2 + 1.0, top_row + unit / 2 + 1.0)
+    ring = pya.Region(pya.DBox(x0 - 2.0, y0 - 2.0, right + 2.0, high + 2.0).to_itype(layout.dbu))
+    ring -= pya.Region(hole.to_itype(layout.dbu))
+    target.shapes(layer["Metal5"]).insert(ring)
+    cap_bottom_exit("VSS", centre(columns - 2, 0)[0], y0 - 2.0)
 
-    # SUM leaves over the dummies on TopMetal2
-    sx, sy = x0 + pitch + unit / 2, y0 + pitch + unit / 2
+    # SUM: TopMetal2 straps along the rows, and a spine down over the dummies
+    for row in range(1, rows - 1):
+        _, cy = centre(1, row)
+        box("TopMetal2", left - 1.0, cy - 1.0, last + 1.0, cy + 1.0)
     exit_y = y0 - 4.5
-    box("TopMetal2", sx - 1.0, sy + 1.0, sx + 1.0, exit_y - 1.0)
-    square("TopVia2", sx, sy, 0.9)
-    square("TopVia2", sx, exit_y, 0.9)
-    square("TopMetal1", sx, exit_y, 2.0)
+    box("TopMetal2", left - 1.0, top_row + 1.0, left + 1.0, exit_y - 1.0)
+    square("TopVia2", left, exit_y, 0.9)
+    square("TopMetal1", left, exit_y, 2.0)
     stack = pcell("via_stack", {"b_layer": "Metal2", "t_layer": "TopMetal1", "vn_columns": 2, "vn_rows": 2,
                                 "vt1_columns": 1, "vt1_rows": 1})
-    target.insert(pya.DCellInstArray(stack.cell_index(), pya.DTrans(sx, exit_y)))
-    terminals.append((row_index, sx, exit_y, "SUM", "down"))
-    cap_bottom_exit("FB", x0 + 3 * pitch + unit / 2, y0 - 2.0)
+    target.insert(pya.DCellInstArray(stack.cell_index(), pya.DTrans(left, exit_y)))
+    terminals.append((row_index, left, exit_y, "SUM", "down"))
+
+    # FB leaves on Metal2 from a bridge in the lowest active row
+    gap_x = centre(columns // 2 - 1, 1)[0] + pitch / 2
+    gap_y = bottom - 1.6
+    stack = pcell("via_stack", {"b_layer": "Metal2", "t_layer": "Metal5", "vn_columns": 2, "vn_rows": 2})
+    target.insert(pya.DCellInstArray(stack.cell_index(), pya.DTrans(gap_x, gap_y)))
+    terminals.append((row_index, gap_x, gap_y, "FB", "down"))
     return pya.DBox(x, y, right + 2.0, high + 2.0)
 
 

@@ -156,6 +156,35 @@ def simulate(name, header, deck, folder, last=None):
     return output
 
 
+SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def spice_number(word):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)([a-z]*)", word.lower())
+    if not match:
+        raise BenchError(f"unreadable value {word!r}")
+    suffix = match[2]
+    scale = 1e6 if suffix.startswith("meg") else SCALE.get(suffix[:1], 1.0)
+    return float(match[1]) * scale
+
+
+def sum_fb_wire(netlist):
+    """Wiring capacitance (F) between SUM and FB inside the drawn bx_readout."""
+    block = re.search(r"(?ims)^\.subckt\s+bx_readout\b(.*?)^\.ends\b", netlist)
+    if not block:
+        raise BenchError("netlist has no bx_readout")
+    total = 0.0
+    for line in block[1].splitlines():
+        fields = line.split()
+        if not fields or fields[0][0] not in "cC":
+            continue
+        if len(fields) < 4:
+            raise BenchError(f"unreadable capacitor: {line[:60]!r}")
+        if {fields[1].upper(), fields[2].upper()} == {"SUM", "FB"}:
+            total += spice_number(fields[3])
+    return total
+
+
 def main(argv):
     counts = range(COUNTS)
     if argv[1:2] == ["--counts"] and len(argv) == 3:
@@ -164,6 +193,7 @@ def main(argv):
         raise BenchError("usage: mac_bench.py [--counts 0,16]")
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    wire = sum_fb_wire(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
 
     vectors, _, _ = stimulus.mac_trim()
     stimulus.write_file(folder / "mac_trim.vec", vectors)
@@ -195,6 +225,7 @@ def main(argv):
     for name, value in junction.items():
         print(f"{name} = {value:.4g}")
     print(f"error_step = {error:.4f}")
+    print(f"sum_fb_wire_ff = {wire * 1e15:.2f}")
 
 
 if __name__ == "__main__":

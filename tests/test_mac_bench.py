@@ -161,5 +161,39 @@ class Fit(unittest.TestCase):
             mac_bench.trim_header(".param vdd=0.9\n")
 
 
+EXTRACTED = """* bx_readout, extracted by Magic
+.subckt bx_readout VDD VSS IREF PD VBASE SUM OUT FB RST BSTA BSTB VPB
+X39 SUM FB cap_cmim l=4u w=4u
+Cw4 BSTA SUM 5.5129e-16
+Cw48 FB SUM 8.2e-15
+Cw49 SUM FB 1.1e-15
+Cw50 sum fb 0.2f
+Rfloat0 net_0_61_152_2 0 1e15
+.ends bx_readout
+
+.subckt bx_weight_cell VDD VSS VREF WL BL BLB ACT EVAL SUM
+C1 SUM FB 1p
+.ends bx_weight_cell
+"""
+
+
+class SumFeedbackWire(unittest.TestCase):
+    def test_known_sum(self):
+        self.assertAlmostEqual(mac_bench.sum_fb_wire(EXTRACTED) * 1e15, 9.5, places=9)
+
+    def test_schematic_has_no_wire(self):
+        netlist = ".subckt bx_readout VDD VSS SUM FB\nXCF1 SUM FB cap_cmim w=4u l=4u\n.ends bx_readout\n"
+        self.assertEqual(mac_bench.sum_fb_wire(netlist), 0.0)
+
+    def test_without_readout_fails(self):
+        netlist = EXTRACTED.split(".ends bx_readout")[1]
+        with self.assertRaises(mac_bench.BenchError):
+            mac_bench.sum_fb_wire(netlist)
+
+    def test_garbled_capacitor_fails(self):
+        for line in ("Cw48 FB SUM 8.2x-15", "Cw48 FB SUM"):
+            with self.assertRaises(mac_bench.BenchError):
+                mac_bench.sum_fb_wire(EXTRACTED.replace("Cw48 FB SUM 8.2e-15", line))
+
 if __name__ == "__main__":
     unittest.main()
