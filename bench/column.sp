@@ -11,19 +11,19 @@ Vclk CLK_SOURCE 0 PULSE(0 {vdd} 0 1n 1n 199n 400n)
 Xclk CLK CLK_SOURCE VBENCH 0 sg13g2_buf_4
 .model stimulus d_source(input_file="$ROOT/bench/stimulus/column.vec")
 
-.tran 1n 21.60u
+.tran 1n 22.40u
 
 .control
 save v(vdd) v(out) v(vbase) v(tdone) v(tc4) v(tc3) v(tc2) v(tc1) v(tc0) v(xmacro.d4) v(xmacro.d3) v(xmacro.d2) v(xmacro.d1) v(xmacro.d0)
 run
 * half the supply at its final level: the supply rises from 0 at the start
 let half = v(vdd)[length(v(vdd)) - 1] / 2
-compose samples values 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 47 48 49 50 51 52 53
-compose expected values 0 1 0 1 0 0 1 1 1 0 1 0 0 1 1 0 1 0 9 0 5 4 3 9
+compose samples values 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 39 49 50 51 52 53 54 55
+compose expected values 0 1 0 1 0 0 1 1 1 0 1 0 0 1 1 0 1 0 0 9 0 5 4 3 9
 setplot tran1
 let errors = 0
 
-* read-back decoded against the count-0 sample of the same wake, popcounts against VBASE
+* read-back decoded against the count-0 sample of the same wake, later samples against VBASE
 let at = samples[0] * 400n - 3n
 meas tran reference find v(out) at=$&at
 let index = 0
@@ -32,7 +32,7 @@ while index < length(samples)
   meas tran out_sample find v(out) at=$&at
   meas tran base_sample find v(vbase) at=$&at
   let level = base_sample
-  if samples[index] < 40
+  if samples[index] < 23
     let level = reference
   end
   let decoded = floor((out_sample - level) / 28m + 0.5)
@@ -46,8 +46,67 @@ while index < length(samples)
   let index = index + 1
 end
 
-* search codes: the first run with every activation high, cut by a power-down and restarted,
-* the second with every activation low; TRIM_DONE low after the wake; the DAC on TRIM_CODE
+* each search judged by the count-0 residual of its own code once handed over: half the DAC's
+* largest step (the dac_lsb limit, 3.5 mV) plus the comparator's allowance (the comparator_offset
+* limit, 2 mV)
+let residual_limit = 3.75m
+meas tran out_first find v(out) at=15.597u
+meas tran base_first find v(vbase) at=15.597u
+meas tran out_second find v(out) at=19.597u
+meas tran base_second find v(vbase) at=19.597u
+let residual_first = out_first - base_first
+let residual_second = out_second - base_second
+let residual_first_mv = residual_first * 1e3
+let residual_second_mv = residual_second * 1e3
+if abs(residual_first) gt residual_limit
+  let errors = errors + 1
+end
+if abs(residual_second) gt residual_limit
+  let errors = errors + 1
+end
+
+* activations must not reach SUM in trim mode: the two searches see the same input at every
+* compare while they try the same code. A decision between equal inputs is a tie and is not
+* judged here; the code comparison below shows it.
+let input_limit = 50u
+let search_input_uv = 0
+compose first_compares values 31 32 33 34 35
+compose second_compares values 41 42 43 44 45
+let index = 0
+while index < 5
+  let at_first = first_compares[index] * 400n - 3n
+  let at_second = second_compares[index] * 400n - 3n
+  let trial_first = 0
+  let trial_second = 0
+  foreach bit 4 3 2 1 0
+    meas tran bit_first find v(xmacro.d$bit) at=$&at_first
+    meas tran bit_second find v(xmacro.d$bit) at=$&at_second
+    let trial_first = trial_first * 2 + (bit_first gt half)
+    let trial_second = trial_second * 2 + (bit_second gt half)
+  end
+  if trial_first ne trial_second
+    break
+  end
+  meas tran out_first find v(out) at=$&at_first
+  meas tran base_first find v(vbase) at=$&at_first
+  meas tran out_second find v(out) at=$&at_second
+  meas tran base_second find v(vbase) at=$&at_second
+  let input_first = out_first - base_first
+  let input_second = out_second - base_second
+  let difference = abs(input_first - input_second) * 1e6
+  if difference gt search_input_uv
+    let search_input_uv = difference
+  end
+  let compare = index + 1
+  echo "compare $&compare code $&trial_first input first $&input_first second $&input_second"
+  let index = index + 1
+end
+if search_input_uv gt input_limit * 1e6
+  let errors = errors + 1
+end
+
+* search codes: the first with every activation high, cut by a power-down and restarted, the
+* second with every activation low; TRIM_DONE low after the wake; the DAC on TRIM_CODE
 meas tran done_after_wake find v(tdone) at=11.9u
 if done_after_wake gt half
   let errors = errors + 1
@@ -57,28 +116,30 @@ foreach name first second final dac
 end
 foreach bit 4 3 2 1 0
   meas tran bit_first find v(tc$bit) at=14.5u
-  meas tran bit_second find v(tc$bit) at=17.7u
-  meas tran bit_final find v(tc$bit) at=21.58u
-  meas tran bit_dac find v(xmacro.d$bit) at=21.58u
+  meas tran bit_second find v(tc$bit) at=18.5u
+  meas tran bit_final find v(tc$bit) at=22.38u
+  meas tran bit_dac find v(xmacro.d$bit) at=22.38u
   foreach name first second final dac
     let code_$name = code_$name * 2 + (bit_$name gt half)
   end
 end
 meas tran done_first find v(tdone) at=14.5u
-meas tran done_final find v(tdone) at=21.58u
+meas tran done_final find v(tdone) at=22.38u
 if done_first lt half
   let errors = errors + 1
 end
 if done_final lt half
   let errors = errors + 1
 end
-if code_first ne code_second
-  let errors = errors + 1
-end
 if code_dac ne code_final
   let errors = errors + 1
 end
+let code_mismatch = code_first ne code_second
 echo "trim_code first $&code_first second $&code_second fused $&code_final dac $&code_dac"
+print residual_first_mv
+print residual_second_mv
+print search_input_uv
+print code_mismatch
 print errors
 .endc
 .end

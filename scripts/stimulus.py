@@ -61,7 +61,9 @@ class Vectors:
         return "\n".join(lines) + "\n"
 
 
-WAKE_CYCLES = 8
+WAKE_SAMPLES = 4
+LONG_POWER_DOWN = 5
+RELEASES = (40e-9, 180e-9)
 GLITCH_COUNT = 8
 
 
@@ -70,8 +72,9 @@ def cycle(index, offset=0.0):
 
 
 def column(weights=0xB2E5, patterns=(0xFFFF, 0x0000, 0xAAAA, 0x5555, 0x0F0F, 0xFFFF)):
-    """Write, read back one-hot against a count-0 sample, trim twice with a power-down inside
-    the first search, hand the code over, popcount."""
+    """Write, read back one-hot against a count-0 sample, trim with every activation high and a
+    power-down inside the search, hand that code over, trim again with every activation low, hand
+    the second code over, popcount."""
     vectors = Vectors()
     vectors.set(0.0, PD=1)
     vectors.write(20e-9, weights)
@@ -87,34 +90,40 @@ def column(weights=0xB2E5, patterns=(0xFFFF, 0x0000, 0xAAAA, 0x5555, 0x0F0F, 0xF
     vectors.set(cycle(25, CHANGE), PD=1)
     vectors.set(cycle(27, CHANGE), PD=0)
 
-    # second search with every activation low, then the fused code a clock before trim mode ends
-    vectors.activations(cycle(36, CHANGE), 0)
-    vectors.set(cycle(36, CHANGE), TRIM_MODE=0)
-    vectors.set(cycle(37, CHANGE), TRIM_MODE=1)
-    vectors.set(cycle(44, CHANGE), SELECT=1)
-    vectors.set(cycle(45, CHANGE), TRIM_MODE=0)
-    expected.append((47, 0))
+    # the first code handed over and sampled at count 0; the tester's pins follow TRIM_CODE from here on
+    vectors.set(cycle(36, CHANGE), SELECT=1)
+    vectors.activations(cycle(37, CHANGE), 0)
+    vectors.set(cycle(37, CHANGE), TRIM_MODE=0)
+    expected.append((39, 0))
+
+    # second search with every activation low, then its code handed over
+    vectors.set(cycle(39, CHANGE), TRIM_MODE=1)
+    vectors.set(cycle(47, CHANGE), TRIM_MODE=0)
+    expected.append((49, 0))
     for index, bits in enumerate(patterns):
-        vectors.activations(cycle(47 + index, CHANGE), bits)
-        expected.append((48 + index, bin(bits & weights).count("1")))
-    return vectors, expected, 48 + len(patterns)
+        vectors.activations(cycle(49 + index, CHANGE), bits)
+        expected.append((50 + index, bin(bits & weights).count("1")))
+    return vectors, expected, 50 + len(patterns)
 
 
-def wake(weights=0x00FF, codes=(MID_CODE, 0, 31)):
-    """Count 8 applied in power-down, released 40 ns after a clock rise, once for each fused code."""
+def wake(weights=0x00FF, codes=(MID_CODE, 0, 31), releases=RELEASES):
+    """Count 8 applied in power-down; for each fused code, a release at each end of the window,
+    each after a long power-down."""
     vectors = Vectors(codes[0])
     vectors.set(0.0, PD=1)
     vectors.write(20e-9, weights)
     vectors.activations(cycle(3, CHANGE), 0xFFFF)
     expected = []
-    for index, code in enumerate(codes):
-        release = 4 + index * WAKE_CYCLES
-        if index:
-            vectors.set(cycle(release - 2, CHANGE), PD=1)
-            vectors.code(cycle(release - 2, CHANGE + 20e-9), code)
-        vectors.set(cycle(release, 40e-9), PD=0)
-        expected += [(release + 1 + sample, 8) for sample in range(WAKE_CYCLES - 2)]
-    return vectors, expected, 4 + len(codes) * WAKE_CYCLES - 2
+    release = LONG_POWER_DOWN
+    for code in codes:
+        for offset in releases:
+            if release > LONG_POWER_DOWN:
+                vectors.set(cycle(release - LONG_POWER_DOWN, CHANGE), PD=1)
+                vectors.code(cycle(release - LONG_POWER_DOWN, CHANGE + 20e-9), code)
+            vectors.set(cycle(release, offset), PD=0)
+            expected += [(release + 1 + sample, 8) for sample in range(WAKE_SAMPLES)]
+            release += WAKE_SAMPLES + LONG_POWER_DOWN
+    return vectors, expected, release - LONG_POWER_DOWN + 1
 
 
 def supply(weights=0xFFFF):
