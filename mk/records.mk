@@ -31,18 +31,18 @@ $(BUILD)/records/drift.toml: mk/records.mk
 	  '[[bench]]' 'name = "drift"' 'command = "python3 scripts/mac_bench.py --counts 0,16"' \
 	  'cell = ["bx_weight_cell", "bx_readout", "bx_trim_dac", "bx_comparator", "bx_phase"]' 'minutes = 20' \
 	  '[[spec]]' 'name = "drift_error"' 'figure = "drift.error_step"' 'max = 0.4' 'samples = 20' 'unit = "step"' \
-	  'corners = ["fs", "ss"]' 'reason = "the drift record trims at 25 C and 1.0 V and runs at the two corners of largest drift"' \
+	  'corners = ["fs", "ss", "ff", "sf"]' 'reason = "the drift record trims at 25 C and 1.0 V and runs at the process corners"' \
 	  '[[spec]]' 'name = "drift_offset"' 'figure = "drift.offset_mv"' 'stretch = true' 'samples = 20' 'unit = "mV"' \
-	  'corners = ["fs", "ss"]' 'reason = "offset after trim at count 0, at the corner"' \
+	  'corners = ["fs", "ss", "ff", "sf"]' 'reason = "offset after trim at count 0, at the corner"' \
 	  '[[spec]]' 'name = "drift_code"' 'figure = "drift.trim_code"' 'stretch = true' 'samples = 20' \
-	  'corners = ["fs", "ss"]' 'reason = "the code found at the trim point"' > $@
+	  'corners = ["fs", "ss", "ff", "sf"]' 'reason = "the code found at the trim point"' > $@
 
-# 20 mismatch seeds trimmed at 25 C and 1.0 V on fs and ss, then counts 0 and 16 hot and cold at 0.9 V
+# 20 mismatch seeds trimmed at 25 C and 1.0 V on fs, ss, ff and sf, then counts 0 and 16 at each corner
 drift: build $(BUILD)/records/drift.toml
-	signoff sim $(BUILD)/records/drift.toml drift --corner fs,ss -j $(RECORD_JOBS) \
+	signoff sim $(BUILD)/records/drift.toml drift --corner fs,ss,ff,sf -j $(RECORD_JOBS) \
 	  --out $(BUILD)/signoff/drift 2>&1 | tee $(BUILD)/records/drift.log
 	$(PYTHON) scripts/drift_table.py $(BUILD)/signoff/drift/spec/drift \
-	  "signoff sim $(BUILD)/records/drift.toml drift --corner fs,ss" > $(BUILD)/records/drift.md
+	  "signoff sim $(BUILD)/records/drift.toml drift --corner fs,ss,ff,sf" > $(BUILD)/records/drift.md
 	mv $(BUILD)/records/drift.md doc/drift.md
 
 .PHONY: zero-seeds readback-seed

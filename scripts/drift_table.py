@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Drift record: per mismatch seed, the error after trim at the hot and cold corners against the row
+"""Drift record: per mismatch seed, the error after trim at the process corners against the row
 mac_error and the drift term of the error budget. It reads the mac bench's own output in each run's
 folder, so a run that failed stays in the table with the reason it printed."""
 import re
@@ -10,7 +10,8 @@ from pathlib import Path
 STEP_MV = 28.0
 ERROR_LIMIT = 0.4
 DRIFT_BUDGET = 0.07
-CORNERS = ("fs", "ss")
+CONDITIONS = {"fs": "85 C, 0.9 V", "ss": "0 C, 0.9 V", "ff": "85 C, 1.1 V", "sf": "0 C, 0.9 V"}
+CORNERS = tuple(CONDITIONS)
 RUN = re.compile(r"^(\w+)_sample_(\d+)$")
 FIGURE = re.compile(r"^(trim_code|offset_mv|error_step) = (\S+)$", re.M)
 FAILED = re.compile(r"^mac bench failed: (.*?)(?:; see .*)?$", re.M)
@@ -66,14 +67,17 @@ def markdown(table, command, date):
     lines = ["# Drift after trim", "",
              f"Run on {date} with the read-out extracted and the other blocks from their schematics, outside CI, by "
              "`make drift`, and written by `scripts/drift_table.py` from each run's output:", "", f"    {command}", "",
-             "Each mismatch seed is trimmed at 25 C and 1.0 V on its process (fs, ss), and counts 0 and 16 are then run "
-             "with that code at fs (85 C, 0.9 V) and ss (0 C, 0.9 V). The error is the largest distance from the ideal "
+             f"Each mismatch seed is trimmed at 25 C and 1.0 V on its process ({', '.join(CORNERS)}), and counts 0 and 16 "
+             "are then run with that code at the corner ("
+             + ", ".join(f"{corner} at {conditions}" for corner, conditions in CONDITIONS.items())
+             + "). The error is the largest distance from the ideal "
              f"line at those counts (row mac_error, {ERROR_LIMIT} step). The offset is the error at count 0, which "
              "holds the drift from the trim point and the trim residual (up to half an LSB, 0.06 step), and is set "
              f"against the drift term of the error budget ({DRIFT_BUDGET} step), so it overstates the drift. Entries "
              "over a limit are marked with an asterisk; a run that failed is listed with the reason it printed.", "",
-             "| seed | code fs | error fs (step) | offset fs (step) | code ss | error ss (step) | offset ss (step) |",
-             "|---|---|---|---|---|---|---|"]
+             "| seed | " + " | ".join(f"code {corner} | error {corner} (step) | offset {corner} (step)"
+                                    for corner in CORNERS) + " |",
+             "|---|" + "---|---|---|" * len(CORNERS)]
     counts = {"error": 0, "drift": 0, "failed": 0}
     failures = []
     for sample in sorted(table):

@@ -36,7 +36,9 @@ class Runs:
 
 def one_seed(sample=1, fs=None, ss=None):
     return {f"fs_sample_{sample}": output() if fs is None else fs,
-            f"ss_sample_{sample}": output(code=19, error=0.1, offset=-2.8) if ss is None else ss}
+            f"ss_sample_{sample}": output(code=19, error=0.1, offset=-2.8) if ss is None else ss,
+            f"ff_sample_{sample}": output(code=14, error=0.15, offset=0.7),
+            f"sf_sample_{sample}": output(code=17, error=0.12, offset=-0.28)}
 
 
 class Table(unittest.TestCase):
@@ -58,14 +60,14 @@ class Table(unittest.TestCase):
         text = drift_table.markdown(Runs(logs).table(), "cmd", "date")
         self.assertIn("0.450*", text)
         self.assertIn("0.107*", text)
-        self.assertIn("Of 4 runs, 0 failed, 1 exceed 0.4 step and 3 have an offset over", text)
+        self.assertIn("Of 8 runs, 0 failed, 1 exceed 0.4 step and 3 have an offset over", text)
 
     def test_failed_run_stays_in_the_table(self):
         logs = {**one_seed(1, ss=FAILED), **one_seed(2)}
         text = drift_table.markdown(Runs(logs).table(), "cmd", "date")
-        self.assertIn("| 1 | 12 | 0.200 | 0.050 | failed | failed | failed |", text)
+        self.assertIn("| 1 | 12 | 0.200 | 0.050 | failed | failed | failed | 14 | 0.150 | 0.025 | 17 | 0.120 | 0.010 |", text)
         self.assertIn("- seed 1 at ss: ngspice failed in mac_trim", text)
-        self.assertIn("Of 4 runs, 1 failed", text)
+        self.assertIn("Of 8 runs, 1 failed", text)
 
     def test_every_run_failed_at_a_corner_fails(self):
         with self.assertRaises(drift_table.RecordError):
