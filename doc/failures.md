@@ -326,3 +326,34 @@ holds no value of a row once any of its runs fails, so one stopped run out of 40
 and the make recipe left an empty `doc/drift.md`. Fix: the table reads the mac bench's own output in
 each run's folder and lists a failed run with the reason it printed, and the recipe writes to
 `build/records/` and moves the table into `doc/` only when it was made.
+
+## Column benches with a coarser time step
+
+To shorten CI, the column decks were tried with a 5 ns maximum step in place of 1 ns. The zero bench
+at tt gave the same figures to 2 uV, but the column bench at tt lost the trim logic's state: with PD
+low, the reset synchroniser's output fell at the CLKD edges at 14.01 us and 19.21 us and cleared
+TRIM_CODE, so the first search read code 0 and the last hand-off fused 0. A copy with a 1 ns step and
+the new pin drivers found 17 in both searches, and a copy with a 5 ns step and the old kit buffers
+failed as the first did, so the step is the cause: steps of several nanoseconds across the
+synchroniser flops' regeneration settle them in the wrong state. Overriding the trtol of 1 that
+ngspice sets for XSPICE devices (`set xtrtol=7`, and 3) made the zero bench's search end at code 0
+in the same way. Every column deck keeps the 1 ns step and the simulator's own trtol.
+
+## Zero bench with a short power-on
+
+Releasing PD 80 ns after power-on instead of 1.26 us, to shorten the zero bench, moved the offset
+before trim at tt from -1.44 mV to -2.82 mV while the trimmed error stayed at 1.80 mV. The bench
+reference's 940 fF on RBIAS is charged by its own 1 uA and is still settling at that release, so
+the column's bias follows it for over a microsecond. The zero bench keeps its power-on of 1.26 us.
+
+## Feedback capacitor wiring
+
+With SUM's straps taken off the shared Metal5 plate (each unit on its own plate, the plates joined by
+short Metal5 bridges away from SUM's TopMetal2 straps), the extracted wiring between SUM and FB fell
+from 21.6 fF to 9.2 fF, not to the 2 fF aimed at. Single kit MIM cells extracted alone show 0.29 fF
+each between the top plate and the unit's own Metal5 enclosure, 5.2 fF for 18 units before any wire
+is drawn; the rest is fringe onto neighbouring plates (1.8 fF), the TopMetal2 links (1 fF), the
+bridges (0.4 fF) and the reset switch (0.7 fF). Widening the pitch from 5.6 to 6.4 um saved 0.16 fF.
+With the eighteenth unit drawn at 3.7 x 3.7 um as planned, Cf came to 449 fF with the wiring and
+the mac bench's gain error to -2.52% at tt (error 0.340 step against mac_error_typ's 0.25). The
+fractional unit is 2.8 x 2.8 um, which brings Cf with its wiring back to 17.86 Cu.
