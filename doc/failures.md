@@ -357,3 +357,12 @@ bridges (0.4 fF) and the reset switch (0.7 fF). Widening the pitch from 5.6 to 6
 With the eighteenth unit drawn at 3.7 x 3.7 um as planned, Cf came to 449 fF with the wiring and
 the mac bench's gain error to -2.52% at tt (error 0.340 step against mac_error_typ's 0.25). The
 fractional unit is 2.8 x 2.8 um, which brings Cf with its wiring back to 17.86 Cu.
+
+## Power-down bench stop with the new pin drivers
+
+The first clean-clone run with the pins driven through kit poly stopped the pd bench at ff with
+"timestep too small" at 12.81 us, 0.75 us after its wake, with the trouble at the bench reference's
+RBIAS, as the unpowered start of that bench had before. Copies of the ff deck ran through with the
+kit buffers back (160.85 nA), with 2 kohm drivers (160.84 nA) and with 1 kohm drivers loaded by
+20 fF of pin wiring each (160.85 nA). The drivers now carry that wiring load, which the macro's pins
+have in any case.
