@@ -2,9 +2,10 @@ Design review
 =============
 
 The plan was reviewed before design work (R1 to R10), a second reading of the plan added case S1,
-the first cut that ran end to end was reviewed by reading and by short simulations (C1 to C12), and the
-revised plan was read once more (D1 to D5). Each row gives the failing case, its severity, the fix
-carried by the design, and the test or run that covers it. A row whose covering test is not built yet
+the first cut that ran end to end was reviewed by reading and by short simulations (C1 to C12), the
+revised plan was read once more (D1 to D5), and the column with its corners closed and the read-out
+drawn was reviewed by reading and by scratch simulations (E1 to E6). Each row gives the failing
+case, its severity, the fix carried by the design, and the test or run that covers it. A row whose covering test is not built yet
 says so, and its test stands in ``signoff/pending``.
 
 .. list-table::
@@ -229,3 +230,64 @@ says so, and its test stands in ``signoff/pending``.
      - New rows at tt only where the specification sets no corners, faults on short block benches,
        bad inputs folded into the column run, one shared stimulus file for the column benches.
      - The time of ``.ci/run``, stated in the README.
+   * - E1
+     - At ff the column bench's two searches saw the same input at every compare, to within 0.3 uV,
+       and read the last one (+0.43 mV, the comparator's threshold at ff) once low and once high,
+       so the row function tested a tie that the solver's tolerance decides.
+     - high
+     - The column bench judges what the trim must do. The two searches' compare inputs (OUT -
+       VBASE at each compare while they try the same code) must agree within 50 uV, and each
+       search's code is handed over and its count-0 residual must lie within 3.75 mV (half the
+       dac_lsb limit plus the comparator_offset limit). The strict comparison of the two codes is
+       printed as its own figure.
+     - Row function at every corner (largest difference of the compare inputs 10 to 21 uV, residuals
+       1.1 to 2.6 mV, in the runs of ``doc/failures.md``); row trim_repeat (column.code_mismatch).
+   * - E2
+     - At the first RST opening after a release at ff with code 31, PB was 9.8 mV low and VG 66 mV
+       high, so SUM froze 8.4 mV short and the first sample was 15.5 mV off (26.8 mV at ss). The
+       wake bench released PD only at the early end of the window, and codes 0 and 31 followed
+       800 ns of power-down.
+     - high
+     - The wake bench releases PD 40 ns and 180 ns after a CLK rise, each after 2 us of power-down,
+       at codes 16, 0 and 31, takes the worse release for each row and prints SUM's shortfall at
+       the first RST opening after an early release. The bias redesign is open: a replica boost
+       with the VG branch repeated three times cut SUM's shortfall at ff but still dipped PB by
+       3.5 mV as its one-shot ended and missed the first sample at ss, and it is not in the product
+       (attempt 1 in ``doc/failures.md``).
+     - Rows wake, wake_code0 and wake_code31 at every corner for the worse release; wake_fast
+       (stretch); sum_shortfall_mv printed. The bias items stand in ``signoff/pending``.
+   * - E3
+     - The noise row integrated the compute configuration's .noise from 100 Hz, counting the
+       floating SUM's leakage noise as if SUM were never reset, and multiplied the frozen reset
+       noise by 1 + Cs/Cf.
+     - medium
+     - The noise bench weights the compute spectrum by the double sampling over the 190 ns
+       between RST opening and sample below 1/(6T), counts the reset noise frozen at the opening
+       with the measured SUM gain, and adds the plate drivers (an upper estimate) and the ADC's
+       kT/C; it prints each part and says that the total is a .noise estimate.
+     - Row noise (stretch), with its parts printed.
+   * - E4
+     - Cf was 17 MIM units plus 21.6 fF of wiring between SUM and FB, which does not follow the
+       cap corner, so the gain error moved from -0.59% at tt to -1.30% at ff.
+     - medium
+     - Each unit keeps its own Metal5 plate, the plates are joined away from SUM's TopMetal2
+       straps, and the eighteenth unit is drawn as a MIM again. The wiring is 9.0 fF, not the 2 fF
+       aimed at, because the kit's extraction gives each unit 0.29 fF of top-plate fringe onto its
+       own enclosure; the fractional unit is 2.8 um so that Cf with its wiring stays at 17.86 Cu.
+     - The mac bench prints sum_fb_wire_ff and gain_error_pct at every corner: -0.53% at tt,
+       -0.95% at ff, -0.39% at ss. The aim of 0.15% from tt is met at ss and not at ff; it stands
+       in ``signoff/pending``.
+   * - E5
+     - CI took 52 minutes on 8 cores and 322 core-minutes, over 160 minutes on a machine with 2
+       cores, before the model and the flow join it.
+     - high
+     - The column benches drive their pins through kit poly instead of 42 kit buffers. A 5 ns
+       maximum step was tried and lost the trim logic's state (``doc/failures.md``), so the 1 ns
+       step stays.
+     - The time of ``.ci/run`` in the README.
+   * - E6
+     - ``make drift`` ran fs and ss only. At ff one die reached 0.402 step and one stopped the
+       solver after PD's release in its trim run.
+     - medium
+     - The drift record covers fs, ss, ff and sf.
+     - ``make drift`` (``doc/drift.md``).

@@ -366,3 +366,26 @@ RBIAS, as the unpowered start of that bench had before. Copies of the ff deck ra
 kit buffers back (160.85 nA), with 2 kohm drivers (160.84 nA) and with 1 kohm drivers loaded by
 20 fF of pin wiring each (160.85 nA). The drivers now carry that wiring load, which the macro's pins
 have in any case.
+
+## Bias after wake (open, attempt 1)
+
+The column's bias sets the first compute phase after wake: at the first RST opening after a release
+at ff with code 31, PB sat 9.8 mV low (the start-up boost pulls it below its level and it recovers
+with a 60 ns time constant) and VG 66 mV high (its 1 uA replica branch settles with a 70 ns time
+constant), so SUM froze 8.4 mV short of its reset level. Attempt 1 replaced the boost by replicas
+of the PB, VPB and NS lines (repeated instances of each line's own devices, at its density) joined to
+the lines through switches while a one-shot BST is high, repeated the VG branch (XMP4, XMN4, XMR,
+XMN5) three times, put the cascode gates on IREF in power-down, and took back the mirrors' channel
+charge on NB with dummies switched by PD and BSTB. On the schematic, at the first RST opening after
+a 40 ns release with code 31, VG's error fell from +43 to -1.6 mV at ff and from -29 to -4.8 mV at
+ss, and SUM's shortfall from 4.8 to 1.5 mV at ff and from 25 to 2.9 mV at ss. PB still dipped 3.5 mV
+at ff as BST ended (switch charge and kicks on NB and IREF; a slower fall made it worse), and the
+first sample after an early release at ss was still outside the band (wake 688 ns, as before). Drawn
+and extracted (55 more devices, core 23833 um2 against 18949), it passed DRC and LVS, the loop at
+every corner of the read-out configuration, start-up at ss (366 ns), power-down at ff (176.9 nA
+against 160.8) and supply at tt (64.6 uA against 60.6), and gave wake 689 ns at ss and 534 ns at ff
+with SUM 11.9 mV short at ss; its first ss wake run stopped on "timestep too small" until one row of
+the layout was reordered. It is not in the product: the wake rows hold with the present bias for the
+latest release of the window (689 ns at ss), and this circuit does not meet the undershoot and ss
+settling it was built for, while it takes a quarter more area, 16 nA of the power-down margin and a
+fragile ss run.
