@@ -283,11 +283,18 @@ says so, and its test stands in ``signoff/pending``.
      - high
      - The column benches drive their pins through kit poly instead of 42 kit buffers. A 5 ns
        maximum step was tried and lost the trim logic's state (``doc/failures.md``), so the 1 ns
-       step stays.
-     - The time of ``.ci/run`` in the README.
+       step stays. The run is
+       still over the budget, mostly from the zero bench's 20 mismatch samples (about 53
+       core-minutes), and the item stands in ``signoff/pending``.
+     - The time of ``.ci/run`` in the README: 35 minutes and 186 core-minutes in the clean-clone
+       run of commit f4c8a89, against 52 minutes and 322 before.
    * - E6
      - ``make drift`` ran fs and ss only. At ff one die reached 0.402 step and one stopped the
        solver after PD's release in its trim run.
      - medium
-     - The drift record covers fs, ss, ff and sf.
-     - ``make drift`` (``doc/drift.md``).
+     - The drift record covers fs, ss, ff and sf. The feedback array of E4 takes 0.35% off the ff
+       gain error. The solver stops are not mended yet.
+     - ``make drift`` (``doc/drift.md``): 78 of 80 runs finished, none over 0.4 step (worst 0.312
+       step at ff), 26 offsets at count 0 over the 0.07 step drift term (worst 0.164 step at ff).
+       Seed 12 at ff and seed 17 at ss stop on "timestep too small" at the first RST opening after
+       a wake; both stand in ``signoff/pending``.

@@ -3,9 +3,10 @@
 Betwixt-sum is one charge-domain compute-in-memory column in IHP SG13G2 for 0.9 to 1.1 V and 0 to
 85 C. Sixteen weight cells each hold one bit in a 6T latch and switch the bottom plate of their own
 MIM unit capacitor (24.6 fF) from VREF (0.5 V) to ground when weight and activation are both 1. The
-charge lands on a 440 fF feedback capacitor of a charge amplifier, so the output rises from the base
-level VBASE (0.25 V) by 28 mV for every such row. The step is the capacitor ratio times VREF and does
-not depend on transistor gain.
+charge lands on the feedback capacitor of a charge amplifier (17 units and one of 2.8 x 2.8 um, 440
+fF with the 9 fF of wiring that the drawn array adds between SUM and FB), so the output rises from the
+base level VBASE (0.25 V) by 28 mV for every such row. The step is the capacitor ratio times VREF and
+does not depend on transistor gain.
 
 The read-out is a bulk-driven three-stage Miller OTA with a triode-MOS gm-boost load, after the
 bulk-driven three-stage OTA of the Sakarya University Journal of Science 24(5), 2020 (sections 2 and
@@ -51,49 +52,94 @@ areas and estimated wire loads. No figure comes from a model yet.
 | row | limit | typical (tt) | worst corner | status |
 |---|---|---|---|---|
 | function_typ: whole column at tt, wrong results | 0 | 0 | | met |
-| function: whole column at every corner | 0 | 0 | 1 at ff (clean-clone run of 8964721; `doc/failures.md`) | missed, open |
+| function: whole column at every corner | 0 | 0 | 0 at every corner | met |
 | mac_error_typ: MAC error after trim, counts 0 to 16 | 0.25 step | 0.064 step | | met |
-| mac_error: every corner | 0.4 step | 0.064 step | 0.116 step at sf | met |
-| zero_error: trimmed zero-count error, 20 mismatch samples | 7 mV | worst 2.75 mV | | met |
-| offset_pretrim: zero-count offset before trim (reported) | | sigma 8.4 mV | | reported |
-| wake: PD release to OUT within 0.25 step at count 8 | 1000 ns | 307 ns | 688 ns at ss | met |
-| wake_fast (stretch) | 400 ns | 307 ns | 688 ns at ss (tt and fs met) | missed |
-| phase_margin: read-out loop, worse of reset and compute | 55 deg | 80.5 deg | 73.3 deg at sf | met |
-| startup: ramp end to operating point | 2000 ns | 4.5 ns | 95.5 ns at ss | met |
+| mac_error: every corner | 0.4 step | 0.064 step | 0.108 step at fs | met |
+| zero_error: trimmed zero-count error, 20 mismatch samples | 7 mV | worst 3.30 mV | | met |
+| offset_pretrim: zero-count offset before trim (reported) | | sigma 9.5 mV | | reported |
+| wake: PD release to OUT within 0.25 step at count 8, worse of the two releases | 1000 ns | 543 ns | 689 ns at ss | met |
+| wake_fast (stretch) | 400 ns | 543 ns | 689 ns at ss | missed |
+| phase_margin: read-out loop, worse of reset and compute | 55 deg | 80.3 deg | 73.0 deg at sf | met |
+| startup: ramp end to operating point | 2000 ns | 10.5 ns | 95.5 ns at ss | met |
 | supply_current: active, 1.0 V | 120 uA | 60.6 uA | | met |
-| pd_current: power-down at ff, 1.1 V, 85 C | 200 nA | | 160.8 nA at ff | met |
-| noise: integrated output noise, .noise estimate (stretch) | 1000 uV | 2569 uV | 2873 uV at fs | missed |
+| pd_current: power-down at ff, 1.1 V, 85 C | 200 nA | | 160.9 nA at ff | met |
+| noise: sampled output noise, .noise estimate (stretch) | 1000 uV | 1780 uV | 1827 uV at ss | missed |
 | model_error and the five logic rows | | | | not built, open |
 
 Rows of the project, in the same run:
 
 | row | limit | typical (tt) | worst corner | status |
 |---|---|---|---|---|
-| offset_untrimmed: zero count at mid code before trim, no mismatch | 7 mV (aim 5) | 0.9 mV | 2.3 mV at fs | met |
+| trim_repeat: the searches with every activation high and low give different codes | 0 | 0 | 1 at ff | missed at a tie, open |
+| offset_untrimmed: zero count at mid code before trim, no mismatch | 7 mV (aim 5) | 1.44 mV | 2.29 mV at fs | met |
 | trim_handoff: DAC code other than TRIM_CODE after the hand-off, 20 samples | 0 | 0 | | met |
 | comparator_decisions, read at the CLKD edge | 0 | 0 | 0 | met |
-| comparator_ready: decision ready before CLKD | 5 ns | | 8.3 ns at ff | met |
-| comparator_kickback (stretch) | 1 mV | | 0.066 mV at ff | met |
+| comparator_ready: decision ready before CLKD | 5 ns | 10.5 ns | 8.3 ns at ff | met |
+| comparator_kickback (stretch) | 1 mV | 0.025 mV | 0.065 mV at ff | met |
 | comparator_offset: sigma of 20 samples | 2.0 mV | 1.42 mV | | met |
-| wake_code0, wake_code31: wake at the ends of the trim range | 1000 ns | 279, 324 ns | 686 ns at ss, 696 ns at fs | met |
+| wake_code0, wake_code31: wake at the ends of the trim range | 1000 ns | 540, 547 ns | 687 ns at ss, 697 ns at fs | met |
 | dac_lsb: DAC step at OUT | 2.9 to 3.5 mV | 3.23 mV | 3.13 mV at ss, 3.38 mV at ff | met |
-| dac_dnl, dac_monotonic | 0.5 LSB, 0 | 0.034 LSB, 0 | 0.037 LSB at ff | met |
+| dac_dnl, dac_monotonic | 0.5 LSB, 0 | 0.034 LSB, 0 | 0.039 LSB at ff | met |
 | dac_range_low, dac_range_high | 45 mV | 49.3, 50.8 mV | 47.8, 49.2 mV at ss | met |
 | round_trim, round_cases: rounded search about a code boundary | 0 wrong, 4 judged | 0 wrong, 6 judged | | met |
 | ctrl_wake_reset: logic as kit gates cleared after wake | 0 | | 0 at ff | met |
-| junction_charge: pair's bulk charge at count 16 | 0.02 step | | 0.024 step at fs | missed after three attempts, open |
-| readout_phase_margin (`signoff/readout.toml`, extracted) | 55 deg | 80.5 deg | 62.7 deg at ss with bcs passives | met |
+| junction_charge: pair's bulk charge at count 16 | 0.02 step | | 0.025 step at fs | missed after three attempts, open |
+| readout_phase_margin (`signoff/readout.toml`, extracted) | 55 deg | 80.3 deg | 62.4 deg at ss with bcs passives | met |
 
-The figures come from `signoff run signoff/betwixt.toml` on 2026-12-25 (the junction row from `signoff
-sim signoff/betwixt.toml mac --corner fs` and `--corner ff` of the same day, the start-up row from
-`signoff sim signoff/betwixt.toml startup` once the column benches started from an unpowered bench, and
-the last row from `signoff run signoff/readout.toml`). The read-out is extracted in every one of them,
-and the other blocks are their schematics. The drawn core measures 97 x 206 um (18949 um2) and adds 645
-fF of wiring. The read-out loop in detail (tt, extracted, loop bench): A0 74 dB, compute crossover 5.4
-MHz, input pair V_SD 178 mV, source-well forward bias 262 mV at rest and up to 375 mV while the plates
-fall (mac bench). The trimmed transfer at tt has an offset of 1.7 mV and a gain error of -0.6%. The open
-rows and parts are listed in `signoff/pending` with their reasons, the design failures met so far in
+The figures come from the clean-clone run of `.ci/run` on commit f4c8a89 (2026-12-26), which runs
+`signoff run` on `signoff/betwixt.toml` and `signoff/readout.toml`. The read-out is extracted in every
+bench, and the other blocks are their schematics. The drawn core measures 18949 um2 and adds 643 fF of
+wiring, 9.0 fF of it between SUM and FB. The read-out loop in detail (tt, extracted, loop bench): A0
+74 dB, compute crossover 5.4 MHz, input pair V_SD 178 mV, source-well forward bias 262 mV at rest and
+up to 375 mV while the plates fall (mac bench, before the feedback array was redrawn). The open rows
+and parts are listed in `signoff/pending` with their reasons, the design failures met so far in
 `doc/failures.md`, and the review's cases with their tests in `doc/design_review.rst`.
+
+The trim search is judged by what it must do. In the column bench the search with every activation
+high and the one with them low must see the same OUT - VBASE at every compare while they try the same
+code (within 50 uV; 10 to 21 uV seen), and each search's code, once handed over, must leave a count-0
+residual within 3.75 mV (half the largest DAC step the dac_lsb row allows, plus the comparator_offset
+limit). Two searches that part on a compare whose input lies on the comparator's threshold are a tie,
+printed under trim_repeat: at ff both see +0.425 mV at code 17, the first finds 16 and the second 17.
+
+The trimmed transfer (mac bench, same run):
+
+| corner | trim code | offset (mV) | gain error (%) | error (step) |
+|---|---|---|---|---|
+| tt | 17 | 1.72 | -0.53 | 0.064 |
+| ss | 17 | 1.28 | -0.39 | 0.051 |
+| ff | 17 | 2.70 | -0.95 | 0.097 |
+| sf | 16 | -1.36 | -0.37 | 0.107 |
+| fs | 17 | 1.09 | -0.91 | 0.108 |
+
+Wake depends on where PD is released in its window of 40 to 180 ns after a CLK rise, because the
+first RST opening comes about 165 ns after an early release and 25 ns after a late one. The wake bench
+releases PD at both ends, after 2 us of power-down, at fused codes 16, 0 and 31 (same run, ns):
+
+| corner | 40 ns, code 16 | 180 ns, code 16 | 40 ns, code 0 | 180 ns, code 0 | 40 ns, code 31 | 180 ns, code 31 |
+|---|---|---|---|---|---|---|
+| tt | 296 | 543 | 283 | 540 | 333 | 547 |
+| ss | 689 | 549 | 687 | 546 | 692 | 552 |
+| ff | 680 | 540 | 254 | 535 | 685 | 544 |
+| sf | 336 | 536 | 673 | 533 | 679 | 540 |
+| fs | 284 | 552 | 283 | 549 | 697 | 556 |
+
+A late release always loses the first compute phase. An early release makes it only where the bias
+has settled by the first RST opening: SUM is then 0.8 to 9 mV short of its reset level at tt and up to
+81 mV short at ss (code 0), which is the open bias item in `signoff/pending`.
+
+The noise row is an estimate from the .noise spectra of the compute and reset configurations, because
+ngspice has no periodic noise analysis. The compute spectrum is weighted by the double sampling over
+the 190 ns between the RST opening and the sample below 1/(6 x 190 ns) and counted in full above it,
+the reset noise frozen at the RST opening enters with the measured SUM gain (its slow part with gain
+1), and the plate drivers (an upper estimate from kT Cu at both instants) and the ADC's own kT/C on
+500 fF are added (same run, uV):
+
+| corner | compute | reset | plates | ADC | total |
+|---|---|---|---|---|---|
+| tt | 1196 | 1309 | 131 | 91 | 1780 |
+| ss | 1232 | 1341 | 120 | 87 | 1827 |
+| ff | 1196 | 1311 | 151 | 99 | 1783 |
 
 ## Use
 
@@ -144,24 +190,28 @@ script (`make rules`), and run `signoff run` on every configuration in `signoff/
 `.ci/run` runs the same from a clean clone; it took 2588 s (43 minutes) on 8 cores in the clean-clone run of commit b2abf26, with nothing else running.
 
 Records too long for CI are make targets that write their result into `doc/`, with the command and
-the date. All four were run on 2026-12-25, with the read-out extracted and the other blocks from their
-schematics:
+the date, with the read-out extracted and the other blocks from their schematics. The crossings,
+zero-seeds and readback-seed records were run on 2026-12-25, before the feedback array was redrawn and
+the bench pins got their present drivers, and have not been run again since:
 
 - crossings: every row met at ss, at ff with 0.9 V and at the two crossings of passives against
   transistors (loop, comparator, DAC, start-up and wake benches); the slowest wake is 704 ns (code 31,
   ff at 1.1 V with wcs passives), so the stretch row wake_fast is missed there as well.
-- drift: 20 seeds trimmed at 25 C and 1.0 V, then run at fs (85 C, 0.9 V) and ss (0 C, 0.9 V): all 40
-  runs finished, none over mac_error's 0.4 step (worst 0.281 step at fs), and 9 have an offset at
-  count 0 over the budget's 0.07 step drift term (worst 0.104 step; the figure also holds the trim
-  residual).
 - zero-seeds: 10 draws of another seed at tt, none stopped, worst trimmed zero-count error 4.16 mV.
 - readback-seed: no read-back error on any of CI's first six draws at tt, the sixth with +23.8 mV
   before trim (code 10 found and fused).
 
+The drift record was run on 2026-12-26 on the present circuit: 20 seeds trimmed at 25 C and 1.0 V on
+each of fs, ss, ff and sf, then run at that corner. Of 80 runs, 78 finished, none over mac_error's 0.4
+step (worst 0.312 step at ff), and 26 have an offset at count 0 over the budget's 0.07 step drift term
+(worst 0.164 step at ff; the figure also holds the trim residual). Two stopped on "timestep too
+small" at the first RST opening after a wake (seed 12 at ff in its trim run, seed 17 at ss in its
+count run); they are listed in the record and in `signoff/pending`.
+
 | target | record | what it runs |
 |---|---|---|
 | `make crossings` | `doc/crossings.md` | loop, comparator, DAC, start-up and wake benches at ss, at ff with 0.9 V, and with the passives against the transistors |
-| `make drift` | `doc/drift.md` | 20 mismatch seeds trimmed at 25 C and 1.0 V on fs and ss, then counts 0 and 16 at fs (85 C, 0.9 V) and ss (0 C, 0.9 V) |
+| `make drift` | `doc/drift.md` | 20 mismatch seeds trimmed at 25 C and 1.0 V on fs, ss, ff and sf, then counts 0 and 16 at each corner |
 | `make zero-seeds` | `doc/zero_seeds.md` | the zero bench on mismatch seeds of another draw than CI's (10 by default, `ZERO_SEEDS=N`) |
 | `make readback-seed` | `doc/readback_seed.md` | the column bench on CI's first six mismatch seeds, the sixth with +23.8 mV before trim |
 

@@ -389,3 +389,11 @@ the layout was reordered. It is not in the product: the wake rows hold with the 
 latest release of the window (689 ns at ss), and this circuit does not meet the undershoot and ss
 settling it was built for, while it takes a quarter more area, 16 nA of the power-down margin and a
 fragile ss run.
+
+## Solver stops in the drift record (open)
+
+`make drift` at fs, ss, ff and sf on 2026-12-26 lost two of its 80 runs to "timestep too small",
+both at 1.40 us, the first RST opening after PD's release: seed 12 at ff in its trim run (25 C,
+1.0 V on the ff process) and seed 17 at ss in its count run. In each deck that is the moment the
+reset switch opens on a bias that is still recovering from the wake, the case of the open bias
+item. Neither has been mended; the record lists both.
