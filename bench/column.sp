@@ -35,6 +35,12 @@ while index < length(samples)
   if samples[index] < 23
     let level = reference
   end
+  if samples[index] eq 39
+    let residual_first = out_sample - base_sample
+  end
+  if samples[index] eq 49
+    let residual_second = out_sample - base_sample
+  end
   let decoded = floor((out_sample - level) / 28m + 0.5)
   let step_error = (out_sample - level) / 28m - expected[index]
   if decoded ne expected[index]
@@ -46,16 +52,10 @@ while index < length(samples)
   let index = index + 1
 end
 
-* each search judged by the count-0 residual of its own code once handed over: half the DAC's
-* largest step (the dac_lsb limit, 3.5 mV) plus the comparator's allowance (the comparator_offset
-* limit, 2 mV)
+* each search judged by the count-0 residual of its own code once handed over (samples 39 and 49):
+* half the DAC's largest step (the dac_lsb limit, 3.5 mV) plus the comparator's allowance (the
+* comparator_offset limit, 2 mV)
 let residual_limit = 3.75m
-meas tran out_first find v(out) at=15.597u
-meas tran base_first find v(vbase) at=15.597u
-meas tran out_second find v(out) at=19.597u
-meas tran base_second find v(vbase) at=19.597u
-let residual_first = out_first - base_first
-let residual_second = out_second - base_second
 let residual_first_mv = residual_first * 1e3
 let residual_second_mv = residual_second * 1e3
 if abs(residual_first) gt residual_limit
