@@ -287,7 +287,7 @@ says so, and its test stands in ``signoff/pending``.
        still over the budget, mostly from the zero bench's 20 mismatch samples (about 53
        core-minutes), and the item stands in ``signoff/pending``.
      - The time of ``.ci/run`` in the README: 31 to 34 minutes and 175 to 191 core-minutes in the
-       clean-clone runs of commits 9890e13 and b2f272a, against 52 minutes and 322 before.
+       clean-clone runs of commits 9890e13, b2f272a and abbfd06, against 52 minutes and 322 before.
    * - E6
      - ``make drift`` ran fs and ss only. At ff one die reached 0.402 step and one stopped the
        solver after PD's release in its trim run.

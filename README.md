@@ -187,11 +187,11 @@ script (`make rules`), and run `signoff run` on every configuration in `signoff/
 
     make test
 
-`.ci/run` runs the same from a clean clone. In the clean-clone run of commit b2f272a, with nothing
-else running, it took 2049 s (34 minutes) on 8 cores and 191 core-minutes (user plus sys); the run
-of 9890e13 before it, with the same benches, took 1884 s and 175 core-minutes. On a machine with 2
-cores that is roughly 90 to 100 minutes of CI's 120, an estimate from the core-minutes that has not
-been run. The zero bench's 20 mismatch samples take about a third of the core-minutes.
+`.ci/run` runs the same from a clean clone. In the clean-clone run of commit abbfd06, with nothing
+else running, it took 1948 s (32 minutes) on 8 cores and 182 core-minutes (user plus sys); runs of
+the same benches on 9890e13 and b2f272a took 175 and 191 core-minutes. On a machine with 2 cores
+that is roughly 90 to 100 minutes of CI's 120, an estimate from the core-minutes that has not been
+run. The zero bench's 20 mismatch samples take about a third of the core-minutes.
 
 Records too long for CI are make targets that write their result into `doc/`, with the command and
 the date, with the read-out extracted and the other blocks from their schematics. The crossings,
