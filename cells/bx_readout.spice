@@ -3,10 +3,9 @@
 Xbias VDD VSS IREF PD VBASE PDB PB NS VG VPB bx_bias
 Xota VDD VSS PDB PB NS VG VBASE SUM OUT BSTA BSTB bx_ota
 
-* feedback capacitor, 17 units of Cu and one of 2.8 x 2.8 um
-* SUM's wiring is kept off the bottom plates, but the drawn array still adds about 9 fF between
-* SUM and FB, 5.2 fF of it the fringe of each unit's top plate onto its own Metal5 enclosure.
-* The fractional unit is 2.8 um rather than 3.7 um so that Cf, wiring included, stays at 17.86 Cu.
+* feedback capacitor, 17 units of Cu and one of 3.3 x 3.3 um
+* The fractional unit is 3.3 um, not the 3.7 um of the bare ratio, because the loop's finite gain
+* and SUM's load take 0.36% of the step and the array's wiring 0.3%.
 XCF1 SUM FB cap_cmim w=4u l=4u
 XCF2 SUM FB cap_cmim w=4u l=4u
 XCF3 SUM FB cap_cmim w=4u l=4u
@@ -24,7 +23,7 @@ XCF14 SUM FB cap_cmim w=4u l=4u
 XCF15 SUM FB cap_cmim w=4u l=4u
 XCF16 SUM FB cap_cmim w=4u l=4u
 XCF17 SUM FB cap_cmim w=4u l=4u
-XCF18 SUM FB cap_cmim w=2.8u l=2.8u
+XCF18 SUM FB cap_cmim w=3.3u l=3.3u
 
 * reset switch and power-down clamp
 XMRS SUM RST FB VSS sg13_lv_nmos w=1.5u l=0.3u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; gate 0 and source near 0.25 V keep it shut when hot

@@ -28,6 +28,10 @@ XMU3 UP ACT VREF VREF sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.
 XRU UP PLATE VSS rhigh w=0.5u l=64u
 
 * unit capacitor
+* Magic adds 0.325 fF between the plates of every drawn unit with its contact and lead, 0.29 fF of
+* it already in the model's perimeter term. The extracted feedback units carry it, so the row unit
+* carries it here and Cs/Cf stays a ratio of like units.
 XCU SUM PLATE cap_cmim w=4u l=4u
+XCUW SUM PLATE cparasitic c=0.325f
 
 .ends bx_weight_cell

@@ -250,10 +250,12 @@ says so, and its test stands in ``signoff/pending``.
      - high
      - The wake bench releases PD 40 ns and 180 ns after a CLK rise, each after 2 us of power-down,
        at codes 16, 0 and 31, takes the worse release for each row and prints SUM's shortfall at
-       the first RST opening after an early release. The bias redesign is open: a replica boost
-       with the VG branch repeated three times cut SUM's shortfall at ff but still dipped PB by
-       3.5 mV as its one-shot ended and missed the first sample at ss, and it is not in the product
-       (attempt 1 in ``doc/failures.md``).
+       the first RST opening after an early release. The one-shot is replaced by a boost on PB and
+       VPB that watches its own line and ends a few mV above its level, with no undershoot, and the
+       line mirrors' kick on NB is taken back at wake. At ff and tt the first sample after an early
+       release is good; at ss the OTA's load gate lags the bias and the OTA rails in the first
+       reset phase, and VG is still 13 to 21 mV off at the opening (attempts 1 and 2 in
+       ``doc/failures.md``).
      - Rows wake, wake_code0 and wake_code31 at every corner for the worse release; wake_fast
        (stretch); sum_shortfall_mv printed. The bias items stand in ``signoff/pending``.
    * - E3
@@ -270,24 +272,28 @@ says so, and its test stands in ``signoff/pending``.
      - Cf was 17 MIM units plus 21.6 fF of wiring between SUM and FB, which does not follow the
        cap corner, so the gain error moved from -0.59% at tt to -1.30% at ff.
      - medium
-     - Each unit keeps its own Metal5 plate, the plates are joined away from SUM's TopMetal2
-       straps, and the eighteenth unit is drawn as a MIM again. The wiring is 9.0 fF, not the 2 fF
-       aimed at, because the kit's extraction gives each unit 0.29 fF of top-plate fringe onto its
-       own enclosure; the fractional unit is 2.8 um so that Cf with its wiring stays at 17.86 Cu.
-     - The mac bench prints sum_fb_wire_ff and gain_error_pct at every corner: -0.53% at tt,
-       -0.95% at ff, -0.39% at ss. The aim of 0.15% from tt is met at ss and not at ff; it stands
-       in ``signoff/pending``.
+     - The eighteen MIM units (17 of 4 um and a fractional one) stand 8 um apart in rows 12 um
+       apart, each on its own Metal5 plate, with SUM on TopMetal2 straps and FB on Metal4 columns
+       under the plates. The kit's extraction counts each unit's enclosure fringe (0.29 fF) on top
+       of the model's perimeter term, so the weight cell's unit carries the same 0.325 fF and Cs/Cf
+       stays a ratio of like units. The wiring besides the units' own fringe is about 1.4 fF. The
+       fractional unit is 3.3 um rather than 3.7 um, which takes back the loop's finite gain and
+       the wiring at tt.
+     - The mac bench prints sum_fb_wire_ff (7.13 fF, most of it the units' fringe) and
+       gain_error_pct at every corner: +0.05% at tt, -0.34% at ff, +0.15% at ss. The aim of 0.15%
+       from tt is met at ss and not at ff, where the column from schematics alone already moves
+       -0.18%; two attempts are in ``doc/failures.md`` and the item stands in ``signoff/pending``.
    * - E5
      - CI took 52 minutes on 8 cores and 322 core-minutes, over 160 minutes on a machine with 2
        cores, before the model and the flow join it.
      - high
-     - The column benches drive their pins through kit poly instead of 42 kit buffers. A 5 ns
-       maximum step was tried and lost the trim logic's state (``doc/failures.md``), so the 1 ns
-       step stays. The run is
-       still over the budget, mostly from the zero bench's 20 mismatch samples (about 53
-       core-minutes), and the item stands in ``signoff/pending``.
-     - The time of ``.ci/run`` in the README: 31 to 34 minutes and 175 to 191 core-minutes in the
-       clean-clone runs of commits 9890e13, b2f272a and abbfd06, against 52 minutes and 322 before.
+     - The column benches drive their pins through kit poly instead of 42 kit buffers, and the
+       tester's choice between the vector code and TRIM_CODE is XSPICE logic driving the TRIM pins
+       through the same poly instead of five kit multiplexers. The zero bench follows the trim
+       procedure: no write, a bench reference that settles in 300 ns, PD released in the second
+       cycle, 13 cycles instead of 16. Maximum steps of 5 ns and 2 ns were tried and stopped or
+       upset the runs (``doc/failures.md``), so the 1 ns step stays.
+     - The time of ``.ci/run`` in the README.
    * - E6
      - ``make drift`` ran fs and ss only. At ff one die reached 0.402 step and one stopped the
        solver after PD's release in its trim run.

@@ -30,15 +30,28 @@ MN4   n SR   SR   VSS  VSS   0.5   7    1
 MR    p VG   VG   SR   VBASE 4     1    1
 MN5   n VG   NB   VSS  VSS   2     6    1
 MDN5  n VG   PD   VSS  VSS   0.5   0.13 1
-MDP   p DLB  PDB  VDD  VDD   0.5   0.13 1
-MDN   n DLB  PDB  VSS  VSS   0.15  10   1
-MBA1  n PB   PDB  BA1  VSS   1     0.13 1
-MBB1  n BA1  DLB  BB1  VSS   1     0.13 1
-MBC1  n BB1  NB   BF   VSS   2     0.5  1
-MBA2  n VPB  PDB  BA2  VSS   1     0.13 1
-MBB2  n BA2  DLB  BB2  VSS   1     0.13 1
-MBC2  n BB2  NB   BF   VSS   1     0.5  1
-MBF   n BF   PDB  VSS  VSS   3     0.13 2
+MKP   p JP   PB   VDD  VDD   2.7   2    1
+MNJP  n PJP  NB   SJP  VSS   2     6    1
+MSJP  n SJP  PDB  VSS  VSS   2     0.13 1
+MHJP  n SJP  PD   NB   VSS   0.5   0.13 1
+MCJP  n JP   NCX  PJP  VSS   4     0.5  1
+MDJP  p JP   JP   VDD  VDD   2     0.5  1
+MOJP  p EP   JP   VDD  VDD   2     0.5  4
+MDEP  n EP   EP   VSS  VSS   0.5   0.5  1
+MLEP  n EP   NB   VSS  VSS   0.5   5    1
+MBP   n PB   EP   BP   VSS   1     0.5  1
+MSBP  n BP   PDB  VSS  VSS   2     0.13 1
+MKV   p JV   VPB  VDD  VDD   5.4   2    2
+MNJV  n PJV  NB   SJV  VSS   2     6    1
+MSJV  n SJV  PDB  VSS  VSS   2     0.13 1
+MHJV  n SJV  PD   NB   VSS   0.5   0.13 1
+MCJV  n JV   NCX  PJV  VSS   4     0.5  1
+MDJV  p JV   JV   VDD  VDD   2     0.5  1
+MOJV  p EV   JV   VDD  VDD   2     0.5  2
+MDEV  n EV   EV   VSS  VSS   0.5   0.5  1
+MLEV  n EV   NB   VSS  VSS   0.5   5    1
+MBV   n VPB  EV   BV   VSS   1     0.5  1
+MSBV  n BV   PDB  VSS  VSS   2     0.13 1
 MT    p T    PB   VDD  VDD   4     2    5
 M1    p BSTA VG   T    SUM   4     1    4
 M2    p BSTB VG   T    VBASE 4     1    4
@@ -78,32 +91,33 @@ RZ  rppd  CZ   C  0.5 30
 
 # capacitors: name, top plate, bottom plate, w, l
 CAPACITORS = """
-CD  DLB VSS 8  8
 CM1 OUT X   10 10
 CM2 OUT CZ  22 22
 """
 
-# 17 units of Cu and one of 2.8 x 2.8 um, after the schematic
+# 17 units of Cu and one of 3.3 x 3.3 um, after the schematic
 FEEDBACK_UNITS = 17
-FEEDBACK_FRACTION = 2.8
+FEEDBACK_FRACTION = 3.3
+# FB's Metal4 column, this far right of the units' centres
+FEEDBACK_LINE = 2.2
 
 # rows from the bottom: type, then segments of well net and units
 # A unit is a device with all its fingers, DEVICE:N for N of its fingers, or dummy:L:W.
 ROWS = [
-    ("n", [(None, "MNI MTN2 MDN2 MDN3 MDN5 MS1 MS2 MBA1 MBB1 MBA2 MBB2 MBF MBC1 MBC2 MC0 MC1 MC2".split())]),
-    ("n", [(None, "MN3 MN4 MDN".split())]),
-    ("n", [(None, "dummy:6:2 MN1:1 MN0 MN5 MN2 MN1:1 dummy:6:2".split())]),
-    ("p", [("VDD", "MPI MTP2 MUP1 MUP2 MUC MDP MRI MPX MPY MPC".split()),
-           ("VDD", "dummy:2:4 MP1 MP3 MP2:1 MP4 MP2:1 dummy:2:4".split()),
+    ("n", [(None, "MNI MTN2 MDN2 MDN3 MDN5 MS1 MS2 MSJP MHJP MSJV MHJV MDEP MBP MSBP MDEV MBV MSBV MC0 MC1 MC2 MCJP MCJV".split())]),
+    ("n", [(None, "MN3 MN4 MLEP MLEV".split())]),
+    ("n", [(None, "dummy:6:2 MN1:1 MNJP MN0 MN5 MN2 MNJV MN1:1 dummy:6:2".split())]),
+    ("p", [("VDD", "MPI MTP2 MUP1 MUP2 MUC MRI MPX MPY MPC".split()),
+           ("VDD", "dummy:2:4 MKV:1 MP1 MP3 MP2:1 MKP MP4 MP2:1 MKV:1 dummy:2:4".split()),
            ("VBASE", ["MR"])]),
-    ("p", [("VDD", "MT M5".split()), ("SUM", ["M1:2"]), ("VBASE", ["M2"]), ("SUM", ["M1:2"])]),
+    ("p", [("VDD", "MDJP MOJP MT M5 MOJV MDJV".split()), ("SUM", ["M1:2"]), ("VBASE", ["M2"]), ("SUM", ["M1:2"])]),
     ("n", [(None, "dummy:2:1.1 M3:1 M4:1 M3:1 M4:1 M4:1 M3:1 M4:1 M3:1 dummy:2:1.1".split()
             + "MR1 MR2 MFL MNX MNXA MNY MNYB MF6 MNC MNR".split())]),
     ("n", [(None, "dummy:2:1.1 M6 dummy:2:1.1 MC6".split())]),
     ("n", [(None, "M8 MRS MRJ MRD MCL".split())]),
     ("p", [("VDD", ["M7"])]),
     ("r", [(None, "RZ RC".split())]),
-    ("c", [(None, "CD CM1 CM2 CF".split())]),
+    ("c", [(None, "CM1 CM2 CF".split())]),
 ]
 
 layout = pya.Layout()
@@ -257,79 +271,58 @@ def place_capacitor(name, x, y):
 
 
 def place_feedback(x, y):
-    # Every unit keeps its own Metal5 plate. The active plates (FB) are joined by bridges off SUM's
-    # tracks and SUM runs on TopMetal2, so no SUM wire lies over FB beyond the plates' own margins.
-    columns, rows, pitch, unit = 8, 5, 5.6, 4.0
-    x0, y0 = x + 2.0, y + 7.0
-    right = x0 + (columns - 1) * pitch + unit
-    high = y0 + (rows - 1) * pitch + unit
+    # The units stand apart with no dummies between them. A top plate's fringe reaches the next
+    # unit's Metal5 plate 1.1 um away (0.034 fF a side at a 5.6 um pitch), and a TopMetal2 strap
+    # still couples 0.02 fF to a plate 4 um to its side, so rows are 12 um apart. SUM and FB
+    # cross only under a plate, which shields them from each other.
+    columns, rows, unit = 4, 5, 4.0
+    pitch_x, pitch_y = 8.0, 12.0
+    x0, y0 = x + 9.0, y + 7.0
 
     def centre(column, row):
-        return x0 + column * pitch + unit / 2, y0 + row * pitch + unit / 2
+        return x0 + column * pitch_x + unit / 2, y0 + row * pitch_y + unit / 2
 
-    # active places, the fractional unit in the middle row
-    active = [(column, row) for row in range(1, rows - 1) for column in range(1, columns - 1)]
-    fraction = (columns // 2 - 1, rows // 2)
-    if len(active) != FEEDBACK_UNITS + 1:
-        raise RuntimeError(f"feedback array has {len(active)} places")
-    for column, row in active:
+    # places row by row, the top row two short, the fractional unit inside
+    places = [(column, row) for row in range(rows) for column in range(columns)][:FEEDBACK_UNITS + 1]
+    fraction = (1, 2)
+    if len(places) != FEEDBACK_UNITS + 1:
+        raise RuntimeError(f"feedback array has {len(places)} places")
+    for column, row in places:
         cx, cy = centre(column, row)
         size = FEEDBACK_FRACTION if (column, row) == fraction else unit
         place_cap(size, size, cx - size / 2, cy - size / 2)
         square("TopVia2", cx, cy, 0.9)
 
-    # bridges between active plates, below the row straps and left of the spine
-    for column, row in active:
-        cx, cy = centre(column, row)
-        if (column + 1, row) in active:
-            box("Metal5", cx + unit / 2, cy - 2.1, cx + pitch - unit / 2, cy - 1.1)
-        if (column, row + 1) in active:
-            box("Metal5", cx - 2.1, cy + unit / 2, cx - 1.1, cy + pitch - unit / 2)
-
-    # Dummies sit on VSS, both plates, with their own Metal5 ring: a dummy top plate on FB beside
-    # a unit would add its sidewall capacitance to Cf.
+    # SUM: a strap along each row and a spine down the left side
+    spine_x = x0 - pitch_x + unit / 2
     for row in range(rows):
-        for column in range(columns):
-            if (column, row) in active:
-                continue
-            cx, cy = centre(column, row)
-            place_cap(unit, unit, cx - unit / 2, cy - unit / 2)
-            if column in (0, columns - 1):
-                side = -1 if column == 0 else 1
-                box("TopMetal1", cx, cy - 0.82, cx + side * (unit / 2 + 1.63), cy + 0.82)
-                square("TopVia1", cx + side * (unit / 2 + 1.0), cy, 0.42)
-            else:
-                side = -1 if row == 0 else 1
-                box("TopMetal1", cx - 0.82, cy, cx + 0.82, cy + side * (unit / 2 + 1.63))
-                square("TopVia1", cx, cy + side * (unit / 2 + 1.0), 0.42)
-    left, bottom = centre(1, 1)
-    last, top_row = centre(columns - 2, rows - 2)
-    hole = pya.DBox(left - unit / 2 - 1.0, bottom - unit / 2 - 1.0, last + unit / 2 + 1.0, top_row + unit / 2 + 1.0)
-    ring = pya.Region(pya.DBox(x0 - 2.0, y0 - 2.0, right + 2.0, high + 2.0).to_itype(layout.dbu))
-    ring -= pya.Region(hole.to_itype(layout.dbu))
-    target.shapes(layer["Metal5"]).insert(ring)
-    cap_bottom_exit("VSS", centre(columns - 2, 0)[0], y0 - 2.0)
-
-    # SUM: TopMetal2 straps along the rows, and a spine down over the dummies
-    for row in range(1, rows - 1):
-        _, cy = centre(1, row)
-        box("TopMetal2", left - 1.0, cy - 1.0, last + 1.0, cy + 1.0)
+        last = max(column for column, place_row in places if place_row == row)
+        cx, cy = centre(last, row)
+        box("TopMetal2", spine_x - 1.0, cy - 1.0, cx + 1.0, cy + 1.0)
     exit_y = y0 - 4.5
-    box("TopMetal2", left - 1.0, top_row + 1.0, left + 1.0, exit_y - 1.0)
-    square("TopVia2", left, exit_y, 0.9)
-    square("TopMetal1", left, exit_y, 2.0)
+    box("TopMetal2", spine_x - 1.0, exit_y - 1.0, spine_x + 1.0, centre(0, rows - 1)[1] + 1.0)
+    square("TopVia2", spine_x, exit_y, 0.9)
+    square("TopMetal1", spine_x, exit_y, 2.0)
     stack = pcell("via_stack", {"b_layer": "Metal2", "t_layer": "TopMetal1", "vn_columns": 2, "vn_rows": 2,
                                 "vt1_columns": 1, "vt1_rows": 1})
-    target.insert(pya.DCellInstArray(stack.cell_index(), pya.DTrans(left, exit_y)))
-    terminals.append((row_index, left, exit_y, "SUM", "down"))
+    target.insert(pya.DCellInstArray(stack.cell_index(), pya.DTrans(pya.DVector(spine_x, exit_y))))
+    terminals.append((row_index, spine_x, exit_y, "SUM", "down"))
 
-    # FB leaves on Metal2 from a bridge in the lowest active row
-    gap_x = centre(columns // 2 - 1, 1)[0] + pitch / 2
-    gap_y = bottom - 1.6
-    stack = pcell("via_stack", {"b_layer": "Metal2", "t_layer": "Metal5", "vn_columns": 2, "vn_rows": 2})
-    target.insert(pya.DCellInstArray(stack.cell_index(), pya.DTrans(gap_x, gap_y)))
-    terminals.append((row_index, gap_x, gap_y, "FB", "down"))
-    return pya.DBox(x, y, right + 2.0, high + 2.0)
+    # FB: a Metal4 column under the right side of each column of plates, joined below the array
+    down = pcell("via_stack", {"b_layer": "Metal4", "t_layer": "Metal5", "vn_columns": 2, "vn_rows": 2})
+    for column in range(columns):
+        line_x = centre(column, 0)[0] + FEEDBACK_LINE
+        top_row = max(row for place_column, row in places if place_column == column)
+        box("Metal4", line_x - 0.15, exit_y - 0.15, line_x + 0.15, centre(column, top_row)[1] + 0.3)
+        for row in range(top_row + 1):
+            target.insert(pya.DCellInstArray(down.cell_index(), pya.DTrans(pya.DVector(line_x, centre(column, row)[1]))))
+    first_x = centre(0, 0)[0] + FEEDBACK_LINE
+    last_x = centre(columns - 1, 0)[0] + FEEDBACK_LINE
+    box("Metal4", first_x - 0.15, exit_y - 0.15, last_x + 0.15, exit_y + 0.15)
+    stack = pcell("via_stack", {"b_layer": "Metal2", "t_layer": "Metal4", "vn_columns": 2, "vn_rows": 2})
+    target.insert(pya.DCellInstArray(stack.cell_index(), pya.DTrans(pya.DVector(last_x, exit_y))))
+    terminals.append((row_index, last_x, exit_y, "FB", "down"))
+    return pya.DBox(x, y, centre(columns - 1, 0)[0] + unit / 2 + 0.6, centre(0, rows - 1)[1] + unit / 2 + 0.6)
 
 
 def place_unit(kind, well, unit, x, y):

@@ -152,15 +152,15 @@ def pd(weights=0xB2E5):
 
 
 def zero():
-    """Count 0 at mid code, then trim, then count 0 with the fused code."""
+    """The trim procedure on a fresh die: power-on with PD high and the weights as they come up, every
+    activation low, count 0 at mid code, trim, then count 0 with the fused code."""
     vectors = Vectors()
     vectors.set(0.0, PD=1)
-    vectors.write(20e-9, 0)
-    vectors.set(cycle(3, CHANGE), PD=0)
-    vectors.set(cycle(6, CHANGE), TRIM_MODE=1)
-    vectors.set(cycle(13, CHANGE), SELECT=1)
-    vectors.set(cycle(14, CHANGE), TRIM_MODE=0)
-    return vectors, [(6, 0), (16, 0)], 16
+    vectors.set(cycle(1, CHANGE), PD=0)
+    vectors.set(cycle(4, CHANGE), TRIM_MODE=1)
+    vectors.set(cycle(11, CHANGE), SELECT=1)
+    vectors.set(cycle(12, CHANGE), TRIM_MODE=0)
+    return vectors, [(4, 0), (13, 0)], 13
 
 
 def startup():

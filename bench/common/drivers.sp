@@ -1,22 +1,20 @@
 * pin drivers: the tester's 1 ns edges through about 1 kohm of kit poly each, into 20 fF of pin
 * wiring; 42 kit buffers here took a fifth of every column run's device evaluations
-.subckt bench_pin_drivers VSS pd_a trim_mode_a select_a trim4_a trim3_a trim2_a trim1_a trim0_a bl_a blb_a wl0_a wl1_a wl2_a wl3_a wl4_a wl5_a wl6_a wl7_a wl8_a wl9_a wl10_a wl11_a wl12_a wl13_a wl14_a wl15_a act0_a act1_a act2_a act3_a act4_a act5_a act6_a act7_a act8_a act9_a act10_a act11_a act12_a act13_a act14_a act15_a PD TRIM_MODE SELECT VT4 VT3 VT2 VT1 VT0 BL BLB WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 ACT0 ACT1 ACT2 ACT3 ACT4 ACT5 ACT6 ACT7 ACT8 ACT9 ACT10 ACT11 ACT12 ACT13 ACT14 ACT15
+.subckt bench_pin_drivers VSS pd_a trim_mode_a trim4_a trim3_a trim2_a trim1_a trim0_a bl_a blb_a wl0_a wl1_a wl2_a wl3_a wl4_a wl5_a wl6_a wl7_a wl8_a wl9_a wl10_a wl11_a wl12_a wl13_a wl14_a wl15_a act0_a act1_a act2_a act3_a act4_a act5_a act6_a act7_a act8_a act9_a act10_a act11_a act12_a act13_a act14_a act15_a PD TRIM_MODE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 BL BLB WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 ACT0 ACT1 ACT2 ACT3 ACT4 ACT5 ACT6 ACT7 ACT8 ACT9 ACT10 ACT11 ACT12 ACT13 ACT14 ACT15
 Xdrive_pd pd_a PD VSS rppd w=0.5u l=2u
 XCpin_pd PD VSS cparasitic c=20f
 Xdrive_trim_mode trim_mode_a TRIM_MODE VSS rppd w=0.5u l=2u
 XCpin_trim_mode TRIM_MODE VSS cparasitic c=20f
-Xdrive_select select_a SELECT VSS rppd w=0.5u l=2u
-XCpin_select SELECT VSS cparasitic c=20f
-Xdrive_vt4 trim4_a VT4 VSS rppd w=0.5u l=2u
-XCpin_vt4 VT4 VSS cparasitic c=20f
-Xdrive_vt3 trim3_a VT3 VSS rppd w=0.5u l=2u
-XCpin_vt3 VT3 VSS cparasitic c=20f
-Xdrive_vt2 trim2_a VT2 VSS rppd w=0.5u l=2u
-XCpin_vt2 VT2 VSS cparasitic c=20f
-Xdrive_vt1 trim1_a VT1 VSS rppd w=0.5u l=2u
-XCpin_vt1 VT1 VSS cparasitic c=20f
-Xdrive_vt0 trim0_a VT0 VSS rppd w=0.5u l=2u
-XCpin_vt0 VT0 VSS cparasitic c=20f
+Xdrive_trim4 trim4_a TRIM4 VSS rppd w=0.5u l=2u
+XCpin_trim4 TRIM4 VSS cparasitic c=20f
+Xdrive_trim3 trim3_a TRIM3 VSS rppd w=0.5u l=2u
+XCpin_trim3 TRIM3 VSS cparasitic c=20f
+Xdrive_trim2 trim2_a TRIM2 VSS rppd w=0.5u l=2u
+XCpin_trim2 TRIM2 VSS cparasitic c=20f
+Xdrive_trim1 trim1_a TRIM1 VSS rppd w=0.5u l=2u
+XCpin_trim1 TRIM1 VSS cparasitic c=20f
+Xdrive_trim0 trim0_a TRIM0 VSS rppd w=0.5u l=2u
+XCpin_trim0 TRIM0 VSS cparasitic c=20f
 Xdrive_bl bl_a BL VSS rppd w=0.5u l=2u
 XCpin_bl BL VSS cparasitic c=20f
 Xdrive_blb blb_a BLB VSS rppd w=0.5u l=2u
@@ -89,12 +87,12 @@ XCpin_act15 ACT15 VSS cparasitic c=20f
 
 * bench references, each through its own source impedance; with powerup=1 every source rises
 * from 0 over bench_ramp with the supplies, so that a transient starts from an unpowered bench
-.subckt bench_refs VSS IREF VREF VBASE powerup=0
+.subckt bench_refs VSS IREF VREF VBASE powerup=0 cbias=25u
 Virail IRAIL VSS PWL(0 {vdd*(1-powerup)} {bench_ramp} {vdd})
 Ibias RBIAS VSS PWL(0 {1u*(1-powerup)} {bench_ramp} 1u)
 XMref RBIAS RBIAS IRAIL IRAIL sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMout IREF RBIAS IRAIL IRAIL sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XCbias RBIAS IRAIL cap_cmim w=25u l=25u
+XCbias RBIAS IRAIL cap_cmim w={cbias} l={cbias}
 * pin and wire of the reference current; without it the pd bench stopped at ff on RBIAS
 XCiref IREF VSS cparasitic c=20f
 Vvref VREF_SOURCE VSS PWL(0 {0.5*(1-powerup)} {bench_ramp} 0.5)
@@ -105,15 +103,6 @@ XRvbase VBASE_SOURCE VBASE VSS rppd w=1u l=3.8u
 
 * supply ramp of the benches that start unpowered: done 10 ns before the first pin event
 .param bench_ramp=10n
-
-* tester's trim pins: the vector code until SELECT, then TRIM_CODE
-.subckt bench_trim_pins VDD VSS SELECT V4 V3 V2 V1 V0 C4 C3 C2 C1 C0 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
-Xmux4 TRIM4 V4 C4 SELECT VDD VSS sg13g2_mux2_1
-Xmux3 TRIM3 V3 C3 SELECT VDD VSS sg13g2_mux2_1
-Xmux2 TRIM2 V2 C2 SELECT VDD VSS sg13g2_mux2_1
-Xmux1 TRIM1 V1 C1 SELECT VDD VSS sg13g2_mux2_1
-Xmux0 TRIM0 V0 C0 SELECT VDD VSS sg13g2_mux2_1
-.ends bench_trim_pins
 
 * ADC sampling capacitor, about 500 fF of kit MIM
 .subckt bench_adc_load IN VSS

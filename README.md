@@ -3,10 +3,12 @@
 Betwixt-sum is one charge-domain compute-in-memory column in IHP SG13G2 for 0.9 to 1.1 V and 0 to
 85 C. Sixteen weight cells each hold one bit in a 6T latch and switch the bottom plate of their own
 MIM unit capacitor (24.6 fF) from VREF (0.5 V) to ground when weight and activation are both 1. The
-charge lands on the feedback capacitor of a charge amplifier (17 units and one of 2.8 x 2.8 um, 440
-fF with the 9 fF of wiring that the drawn array adds between SUM and FB), so the output rises from the
-base level VBASE (0.25 V) by 28 mV for every such row. The step is the capacitor ratio times VREF and
-does not depend on transistor gain.
+charge lands on the feedback capacitor of a charge amplifier (17 units and one of 3.3 x 3.3 um, 442
+fF with the 7.1 fF that the drawn array adds between SUM and FB, most of it the units' own enclosure
+fringe, which each weight cell's unit carries as well), so the output rises from the base level
+VBASE (0.25 V) by 28 mV for every such row. The step is the capacitor ratio times VREF; the loop's
+finite gain and SUM's load take about 0.4% of it at tt, which the size of the fractional unit gives
+back.
 
 The read-out is a bulk-driven three-stage Miller OTA with a triode-MOS gm-boost load, after the
 bulk-driven three-stage OTA of the Sakarya University Journal of Science 24(5), 2020 (sections 2 and

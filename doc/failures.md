@@ -339,12 +339,27 @@ synchroniser flops' regeneration settle them in the wrong state. Overriding the 
 ngspice sets for XSPICE devices (`set xtrtol=7`, and 3) made the zero bench's search end at code 0
 in the same way. Every column deck keeps the 1 ns step and the simulator's own trtol.
 
+A 2 ns step was tried later. It kept the figures of the zero and column benches at tt within 2 uV
+and the codes, and it took 14% off the zero and column runs and nothing off the mac bench's count
+run, whose steps are set by the circuit. It also stopped the zero bench at tt ("timestep too small"
+at 4.81 us) with the logic's 10 ps sense bridge, and, with the 100 ps bridge of the next entry, the
+rounding bench at tt at 17.2 us, neither of which stops at 1 ns. The decks keep the 1 ns step.
+
 ## Zero bench with a short power-on
 
 Releasing PD 80 ns after power-on instead of 1.26 us, to shorten the zero bench, moved the offset
 before trim at tt from -1.44 mV to -2.82 mV while the trimmed error stayed at 1.80 mV. The bench
 reference's 940 fF on RBIAS is charged by its own 1 uA and is still settling at that release, so
 the column's bias follows it for over a microsecond. The zero bench keeps its power-on of 1.26 us.
+
+The zero bench now follows the trim procedure: no weights are written (every activation is low, so
+the plates stay on VREF whatever the latches hold), and its bench reference has 8 x 8 um on RBIAS
+in place of 25 x 25 um, which settles within 300 ns of power-on. PD falls 460 ns after power-on,
+and the sample before trim, the search and the hand-off keep their places after that release; the
+trimmed sample is taken in the first compute phase after TRIM_MODE falls instead of the second.
+At tt the offset before trim stayed at -1.4376 mV, the trimmed error moved from 1.7957 to 1.7743 mV
+and the code stayed 17, over 13 cycles instead of 16. With the old filter and the new schedule the
+offset before trim was -1.4715 mV, so the smaller filter is needed.
 
 ## Feedback capacitor wiring
 
@@ -357,6 +372,24 @@ bridges (0.4 fF) and the reset switch (0.7 fF). Widening the pitch from 5.6 to 6
 With the eighteenth unit drawn at 3.7 x 3.7 um as planned, Cf came to 449 fF with the wiring and
 the mac bench's gain error to -2.52% at tt (error 0.340 step against mac_error_typ's 0.25). The
 fractional unit is 2.8 x 2.8 um, which brings Cf with its wiring back to 17.86 Cu.
+
+A kit MIM cell extracted alone shows 0.29 fF between its plates besides the device, none when its
+Metal5 ends at the MIM edge and 0.62 fF with 2 um of enclosure: Magic applies its TopMetal1 fringe
+rule to the top plate over its own enclosure, the field that the model's perimeter term (40 aF/um)
+already holds, so every drawn unit is counted twice. The row unit of the weight cell now carries the
+same 0.325 fF (the kit cell with its TopVia2 contact and TopMetal2 lead, extracted alone), so Cs/Cf
+is a ratio of like units. The feedback units were redrawn 8 um apart in rows 12 um apart, with no
+dummies, SUM on TopMetal2 straps and FB on Metal4 columns under the plates, and the fractional unit
+is a MIM of 3.7 um again. The extracted SUM-FB capacitance fell from 9.0 to 7.28 fF, of which 5.87 fF
+is the units' own fringe with contact and lead and 1.41 fF wiring (0.67 fF the reset switch's
+risers). The mac bench's gain error was -0.93% at tt, -1.31% at ff and -0.82% at ss, and `make drift`
+found two dies over mac_error's 0.4 step (seed 15, 0.434 step at fs and 0.420 at ff). The 3.7 um of
+the bare ratio leaves out the loop's finite gain and SUM's load (-0.36% in the column built from
+schematics alone) and the wiring (-0.3%), so the fractional unit is now 3.3 um: +0.05% at tt,
+-0.34% at ff and +0.15% at ss (SUM-FB 7.13 fF). Ss lies within 0.15% of tt and ff does not
+(-0.38%). The schematic column alone moves -0.18% from tt to ff, and the extracted fringe, fixed,
+against the row unit's cparasitic, which follows the cap corner, adds about 0.14%. This is attempt
+2; the ff aim stays open.
 
 ## Power-down bench stop with the new pin drivers
 
@@ -390,10 +423,35 @@ latest release of the window (689 ns at ss), and this circuit does not meet the 
 settling it was built for, while it takes a quarter more area, 16 nA of the power-down margin and a
 fragile ss run.
 
-## Solver stops in the drift record (open)
+## Bias after wake (open, attempt 2)
+
+The one-shot now gives way to a boost on PB and on VPB that watches its own line. A copy of the line's
+diode, 35% wider than the density of a 1 uA reference sink on NB, is set against that sink, and the
+shortfall is mirrored back onto the line (eight times on PB, four on VPB, where eight overshot), so
+the boost fades as the line falls and ends a few mV above its level. The reference sinks switch at
+the source and are held on NB in power-down, which takes back the 20 mV kick that the line mirrors'
+channel charge gave NB at every wake. On the extracted layout, at the first RST opening after a 40 ns
+release with code 31, PB was 1.3 mV high at ff with no undershoot (62 mV under before) and VG 13 mV
+low (70 mV high before), and every early release at ff and tt passes its first sample (wake 536 ns at
+ff against 680). At ss the bias arrives in about 80 ns and the OTA rails in the first reset phase,
+because its load gate G, charged through MR1 and MR2, lags the tail and BSTA and BSTB overshoot, so
+SUM froze up to 217 mV short (81 mV before) and the first sample still misses (wake 687 ns). With
+every bias line forced to its level at release in a scratch deck the schematic OTA railed in the same
+way, so what is left lies in the OTA. Power-down current rose by 2 nA and supply current by 2 uA,
+start-up at ss went from 95.5 to 192.5 ns, and the core shrank by 2%.
+
+## Solver stops in the drift record
 
 `make drift` at fs, ss, ff and sf on 2026-12-26 lost two of its 80 runs to "timestep too small",
 both at 1.40 us, the first RST opening after PD's release: seed 12 at ff in its trim run (25 C,
-1.0 V on the ff process) and seed 17 at ss in its count run. In each deck that is the moment the
-reset switch opens on a bias that is still recovering from the wake, the case of the open bias
-item. Neither has been mended; the record lists both.
+1.0 V on the ff process) and seed 17 at ss in its count run. ngspice named no node ("cause
+unrecorded"), so the step had been cut by breakpoints and not by a device's truncation error, and a
+copy of the ff trim deck stopped at the same instant, 0.3 ns before RST and CLKD move. The trim
+logic's co-simulation sensed its inputs through an adc_bridge with a 10 ps delay. With 100 ps,
+about one gate delay of the kit, the ff trim run went through (code 13) and so did the ss count run
+(code 16); a minimum breakpoint spacing of 1 ps (`minbreak`) did not help, and a 500 ps output edge
+on the logic's dac_bridge also ran the ff deck through. The sense bridge now takes 100 ps. The
+rounding, zero and column benches at tt gave the same codes and figures with it. A drift run with
+the sense bridge and the redrawn feedback array (fractional unit 3.7 um) then stopped another die in
+the same way, seed 16 at fs in its trim run at 3.20 us, in the middle of the search; its cause is
+not found.
