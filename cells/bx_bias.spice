@@ -46,34 +46,18 @@ XMR VG VG SR VBASE sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 
 XMN5 VG NB VSS VSS sg13_lv_nmos w=2u l=6u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMDN5 VG PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* wake boost on PB and VPB
-* Each sense device is its line's diode at the density of a 1 uA reference sink, made 35% wider.
-* While the line is above its level, the reference's excess is mirrored onto the line, so the
-* boost fades as the line falls and ends a few mV above its level, and the line settles from
-* above. A higher gain overshoots on the delay through JP and EP.
-* The reference sinks are switched at the source and held on NB in power-down, so at wake they
-* take from NB about the channel charge that the line mirrors give back to it as their drains rise.
-XMKP JP PB VDD VDD sg13_lv_pmos w=2.7u l=2u as=0.918p ad=0.918p ps=6.08u pd=6.08u ; half XMP1, 35% wider
-XMNJP PJP NB SJP VSS sg13_lv_nmos w=2u l=6u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 1 uA, as XMN2
-XMSJP SJP PDB VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; wide, little drop under the mirror
-XMHJP SJP PD NB VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMCJP JP NCX PJP VSS sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as XMC2
-XMDJP JP JP VDD VDD sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMOJP EP JP VDD VDD sg13_lv_pmos w=8u l=0.5u ng=4 as=2.72p ad=2.72p ps=18.72u pd=18.72u ; four times XMDJP, eight in all onto PB
-XMDEP EP EP VSS VSS sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMLEP EP NB VSS VSS sg13_lv_nmos w=0.5u l=5u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; about 0.3 uA, takes XMOJP's leak when hot
-XMBP PB EP BP VSS sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; twice XMDEP, 1 um as it leaks about 10 nA/um off PB at ff
-XMSBP BP PDB VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; stacks under XMBP, which alone leaks 12 nA in power-down at ff
-XMKV JV VPB VDD VDD sg13_lv_pmos w=10.8u l=2u ng=2 as=3.672p ad=3.672p ps=22.96u pd=22.96u ; XMP2, 35% wider
-XMNJV PJV NB SJV VSS sg13_lv_nmos w=2u l=6u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMSJV SJV PDB VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMHJV SJV PD NB VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMCJV JV NCX PJV VSS sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMDJV JV JV VDD VDD sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMOJV EV JV VDD VDD sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u ; twice XMDJV, as VPB overshot at four
-XMDEV EV EV VSS VSS sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMLEV EV NB VSS VSS sg13_lv_nmos w=0.5u l=5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMBV VPB EV BV VSS sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSBV BV PDB VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* start-up boost after power-down
+* DLB falls slowly once PD is released, so the extra sink on PB and VPB fades out within
+* about 100 ns and no current is held in power-down.
+XMDP DLB PDB VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMDN DLB PDB VSS VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XCD DLB VSS cap_cmim w=8u l=8u
+XMBA1 PB PDB BA1 VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMBB1 BA1 DLB BB1 VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMBC1 BB1 NB BF VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; short, to keep gate off NB
+XMBA2 VPB PDB BA2 VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMBB2 BA2 DLB BB2 VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMBC2 BB2 NB BF VSS sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; VPB carries little gate now, so its boost is a third of PB's
+XMBF BF PDB VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=2.04p ps=13.36u pd=13.36u
 
 .ends bx_bias

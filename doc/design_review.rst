@@ -250,12 +250,11 @@ says so, and its test stands in ``signoff/pending``.
      - high
      - The wake bench releases PD 40 ns and 180 ns after a CLK rise, each after 2 us of power-down,
        at codes 16, 0 and 31, takes the worse release for each row and prints SUM's shortfall at
-       the first RST opening after an early release. The one-shot is replaced by a boost on PB and
-       VPB that watches its own line and ends a few mV above its level, with no undershoot, and the
-       line mirrors' kick on NB is taken back at wake. At ff and tt the first sample after an early
-       release is good; at ss the OTA's load gate lags the bias and the OTA rails in the first
-       reset phase, and VG is still 13 to 21 mV off at the opening (attempts 1 and 2 in
-       ``doc/failures.md``).
+       the first RST opening after an early release. The bias redesign is open after two attempts
+       (``doc/failures.md``). The second, a boost on PB and VPB that watches its own line, brought
+       PB from above with no undershoot and made the first sample at ff and tt, but at ss the OTA's
+       load gate lags the bias and the OTA rails in the first reset phase, and in CI it stopped the
+       comparator bench at sf and doubled the junction charge at ff, so it is not in the product.
      - Rows wake, wake_code0 and wake_code31 at every corner for the worse release; wake_fast
        (stretch); sum_shortfall_mv printed. The bias items stand in ``signoff/pending``.
    * - E3

@@ -30,28 +30,15 @@ MN4   n SR   SR   VSS  VSS   0.5   7    1
 MR    p VG   VG   SR   VBASE 4     1    1
 MN5   n VG   NB   VSS  VSS   2     6    1
 MDN5  n VG   PD   VSS  VSS   0.5   0.13 1
-MKP   p JP   PB   VDD  VDD   2.7   2    1
-MNJP  n PJP  NB   SJP  VSS   2     6    1
-MSJP  n SJP  PDB  VSS  VSS   2     0.13 1
-MHJP  n SJP  PD   NB   VSS   0.5   0.13 1
-MCJP  n JP   NCX  PJP  VSS   4     0.5  1
-MDJP  p JP   JP   VDD  VDD   2     0.5  1
-MOJP  p EP   JP   VDD  VDD   2     0.5  4
-MDEP  n EP   EP   VSS  VSS   0.5   0.5  1
-MLEP  n EP   NB   VSS  VSS   0.5   5    1
-MBP   n PB   EP   BP   VSS   1     0.5  1
-MSBP  n BP   PDB  VSS  VSS   2     0.13 1
-MKV   p JV   VPB  VDD  VDD   5.4   2    2
-MNJV  n PJV  NB   SJV  VSS   2     6    1
-MSJV  n SJV  PDB  VSS  VSS   2     0.13 1
-MHJV  n SJV  PD   NB   VSS   0.5   0.13 1
-MCJV  n JV   NCX  PJV  VSS   4     0.5  1
-MDJV  p JV   JV   VDD  VDD   2     0.5  1
-MOJV  p EV   JV   VDD  VDD   2     0.5  2
-MDEV  n EV   EV   VSS  VSS   0.5   0.5  1
-MLEV  n EV   NB   VSS  VSS   0.5   5    1
-MBV   n VPB  EV   BV   VSS   1     0.5  1
-MSBV  n BV   PDB  VSS  VSS   2     0.13 1
+MDP   p DLB  PDB  VDD  VDD   0.5   0.13 1
+MDN   n DLB  PDB  VSS  VSS   0.15  10   1
+MBA1  n PB   PDB  BA1  VSS   1     0.13 1
+MBB1  n BA1  DLB  BB1  VSS   1     0.13 1
+MBC1  n BB1  NB   BF   VSS   2     0.5  1
+MBA2  n VPB  PDB  BA2  VSS   1     0.13 1
+MBB2  n BA2  DLB  BB2  VSS   1     0.13 1
+MBC2  n BB2  NB   BF   VSS   1     0.5  1
+MBF   n BF   PDB  VSS  VSS   3     0.13 2
 MT    p T    PB   VDD  VDD   4     2    5
 M1    p BSTA VG   T    SUM   4     1    4
 M2    p BSTB VG   T    VBASE 4     1    4
@@ -91,6 +78,7 @@ RZ  rppd  CZ   C  0.5 30
 
 # capacitors: name, top plate, bottom plate, w, l
 CAPACITORS = """
+CD  DLB VSS 8  8
 CM1 OUT X   10 10
 CM2 OUT CZ  22 22
 """
@@ -104,20 +92,20 @@ FEEDBACK_LINE = 2.2
 # rows from the bottom: type, then segments of well net and units
 # A unit is a device with all its fingers, DEVICE:N for N of its fingers, or dummy:L:W.
 ROWS = [
-    ("n", [(None, "MNI MTN2 MDN2 MDN3 MDN5 MS1 MS2 MSJP MHJP MSJV MHJV MDEP MBP MSBP MDEV MBV MSBV MC0 MC1 MC2 MCJP MCJV".split())]),
-    ("n", [(None, "MN3 MN4 MLEP MLEV".split())]),
-    ("n", [(None, "dummy:6:2 MN1:1 MNJP MN0 MN5 MN2 MNJV MN1:1 dummy:6:2".split())]),
-    ("p", [("VDD", "MPI MTP2 MUP1 MUP2 MUC MRI MPX MPY MPC".split()),
-           ("VDD", "dummy:2:4 MKV:1 MP1 MP3 MP2:1 MKP MP4 MP2:1 MKV:1 dummy:2:4".split()),
+    ("n", [(None, "MNI MTN2 MDN2 MDN3 MDN5 MS1 MS2 MBA1 MBB1 MBA2 MBB2 MBF MBC1 MBC2 MC0 MC1 MC2".split())]),
+    ("n", [(None, "MN3 MN4 MDN".split())]),
+    ("n", [(None, "dummy:6:2 MN1:1 MN0 MN5 MN2 MN1:1 dummy:6:2".split())]),
+    ("p", [("VDD", "MPI MTP2 MUP1 MUP2 MUC MDP MRI MPX MPY MPC".split()),
+           ("VDD", "dummy:2:4 MP1 MP3 MP2:1 MP4 MP2:1 dummy:2:4".split()),
            ("VBASE", ["MR"])]),
-    ("p", [("VDD", "MDJP MOJP MT M5 MOJV MDJV".split()), ("SUM", ["M1:2"]), ("VBASE", ["M2"]), ("SUM", ["M1:2"])]),
+    ("p", [("VDD", "MT M5".split()), ("SUM", ["M1:2"]), ("VBASE", ["M2"]), ("SUM", ["M1:2"])]),
     ("n", [(None, "dummy:2:1.1 M3:1 M4:1 M3:1 M4:1 M4:1 M3:1 M4:1 M3:1 dummy:2:1.1".split()
             + "MR1 MR2 MFL MNX MNXA MNY MNYB MF6 MNC MNR".split())]),
     ("n", [(None, "dummy:2:1.1 M6 dummy:2:1.1 MC6".split())]),
     ("n", [(None, "M8 MRS MRJ MRD MCL".split())]),
     ("p", [("VDD", ["M7"])]),
     ("r", [(None, "RZ RC".split())]),
-    ("c", [(None, "CM1 CM2 CF".split())]),
+    ("c", [(None, "CD CM1 CM2 CF".split())]),
 ]
 
 layout = pya.Layout()

@@ -438,7 +438,10 @@ because its load gate G, charged through MR1 and MR2, lags the tail and BSTA and
 SUM froze up to 217 mV short (81 mV before) and the first sample still misses (wake 687 ns). With
 every bias line forced to its level at release in a scratch deck the schematic OTA railed in the same
 way, so what is left lies in the OTA. Power-down current rose by 2 nA and supply current by 2 uA,
-start-up at ss went from 95.5 to 192.5 ns, and the core shrank by 2%.
+and start-up at ss went from 95.5 to 192.5 ns. In the clean-clone run of commit ecb3f63, which
+carried it, the comparator bench stopped at sf on "timestep too small" at 413 ns with the trouble at
+IREF, the junction charge at ff rose from 0.018 to 0.043 step, and the run took 205 core-minutes.
+Attempt 2 is not in the product.
 
 ## Solver stops in the drift record
 
