@@ -290,9 +290,13 @@ says so, and its test stands in ``signoff/pending``.
        tester's choice between the vector code and TRIM_CODE is XSPICE logic driving the TRIM pins
        through the same poly instead of five kit multiplexers. The zero bench follows the trim
        procedure: no write, a bench reference that settles in 300 ns, PD released in the second
-       cycle, 13 cycles instead of 16. Maximum steps of 5 ns and 2 ns were tried and stopped or
-       upset the runs (``doc/failures.md``), so the 1 ns step stays.
-     - The time of ``.ci/run`` in the README.
+       cycle, 13 cycles instead of 16. The comparator and DAC rows, which the specification sets
+       no corner, run at tt, ss and ff. Maximum steps of 5 ns and 2 ns were tried and stopped or
+       upset the runs (``doc/failures.md``), so the 1 ns step stays. The run is inside 180
+       core-minutes but leaves 15 of the 40 that the model and the flow need, and the item stands
+       in ``signoff/pending``.
+     - The time of ``.ci/run`` in the README: 31 minutes and 164.5 core-minutes in the clean-clone
+       run of commit 9654c5c, against 32 minutes and 182 for abbfd06 and 52 minutes and 322 before.
    * - E6
      - ``make drift`` ran fs and ss only. At ff one die reached 0.402 step and one stopped the
        solver after PD's release in its trim run.

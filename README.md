@@ -18,8 +18,8 @@ read-out's offset. Its unit current comes from a bulk-driven replica of the inpu
 resistor fraction of VREF - VBASE, so that one code is a fixed voltage at OUT from 0 to 85 C. The code
 is found once at production test by a rounded binary search in SystemVerilog (`rtl/bx_ctrl.sv`) on a
 preamplified StrongARM comparator, fused, and driven back on the TRIM pins. The column powers down
-between bursts with its weights kept, and a one-shot boost brings the bias back within the first
-reset phase after wake.
+between bursts with its weights kept, and a one-shot boost brings the bias back after wake, within
+about 700 ns at the slowest corner.
 
 ```
  ACT[15:0] WL[15:0] BL BLB        VREF                         VBASE
@@ -55,17 +55,17 @@ areas and estimated wire loads. No figure comes from a model yet.
 |---|---|---|---|---|
 | function_typ: whole column at tt, wrong results | 0 | 0 | | met |
 | function: whole column at every corner | 0 | 0 | 0 at every corner | met |
-| mac_error_typ: MAC error after trim, counts 0 to 16 | 0.25 step | 0.064 step | | met |
-| mac_error: every corner | 0.4 step | 0.064 step | 0.108 step at fs | met |
-| zero_error: trimmed zero-count error, 20 mismatch samples | 7 mV | worst 3.30 mV | | met |
-| offset_pretrim: zero-count offset before trim (reported) | | sigma 9.5 mV | | reported |
-| wake: PD release to OUT within 0.25 step at count 8, worse of the two releases | 1000 ns | 543 ns | 689 ns at ss | met |
-| wake_fast (stretch) | 400 ns | 543 ns | 689 ns at ss | missed |
-| phase_margin: read-out loop, worse of reset and compute | 55 deg | 80.3 deg | 73.0 deg at sf | met |
-| startup: ramp end to operating point | 2000 ns | 10.5 ns | 95.5 ns at ss | met |
+| mac_error_typ: MAC error after trim, counts 0 to 16 | 0.25 step | 0.071 step | | met |
+| mac_error: every corner | 0.4 step | 0.071 step | 0.098 step at ff | met |
+| zero_error: trimmed zero-count error, 20 mismatch samples | 7 mV | worst 3.11 mV | | met |
+| offset_pretrim: zero-count offset before trim (reported) | | sigma 12.1 mV | | reported |
+| wake: PD release to OUT within 0.25 step at count 8, worse of the two releases | 1000 ns | 544 ns | 690 ns at ss | met |
+| wake_fast (stretch) | 400 ns | 544 ns | 690 ns at ss | missed |
+| phase_margin: read-out loop, worse of reset and compute | 55 deg | 80.4 deg | 73.1 deg at sf | met |
+| startup: ramp end to operating point | 2000 ns | 10.5 ns | 96.5 ns at ss | met |
 | supply_current: active, 1.0 V | 120 uA | 60.6 uA | | met |
-| pd_current: power-down at ff, 1.1 V, 85 C | 200 nA | | 160.9 nA at ff | met |
-| noise: sampled output noise, .noise estimate (stretch) | 1000 uV | 1780 uV | 1827 uV at ss | missed |
+| pd_current: power-down at ff, 1.1 V, 85 C | 200 nA | | 160.8 nA at ff | met |
+| noise: sampled output noise, .noise estimate (stretch) | 1000 uV | 1799 uV | 1844 uV at ss | missed |
 | model_error and the five logic rows | | | | not built, open |
 
 Rows of the project, in the same run:
@@ -73,25 +73,25 @@ Rows of the project, in the same run:
 | row | limit | typical (tt) | worst corner | status |
 |---|---|---|---|---|
 | trim_repeat: the searches with every activation high and low give different codes | 0 | 0 | 1 at ff | missed at a tie, open |
-| offset_untrimmed: zero count at mid code before trim, no mismatch | 7 mV (aim 5) | 1.44 mV | 2.29 mV at fs | met |
+| offset_untrimmed: zero count at mid code before trim, no mismatch | 7 mV (aim 5) | 1.41 mV | 2.26 mV at fs | met |
 | trim_handoff: DAC code other than TRIM_CODE after the hand-off, 20 samples | 0 | 0 | | met |
-| comparator_decisions, read at the CLKD edge | 0 | 0 | 0 | met |
-| comparator_ready: decision ready before CLKD | 5 ns | 10.5 ns | 8.3 ns at ff | met |
-| comparator_kickback (stretch) | 1 mV | 0.025 mV | 0.065 mV at ff | met |
+| comparator_decisions, read at the CLKD edge (tt, ss, ff) | 0 | 0 | 0 | met |
+| comparator_ready: decision ready before CLKD (tt, ss, ff) | 5 ns | 10.5 ns | 8.3 ns at ff | met |
+| comparator_kickback (stretch, tt, ss, ff) | 1 mV | 0.025 mV | 0.065 mV at ff | met |
 | comparator_offset: sigma of 20 samples | 2.0 mV | 1.42 mV | | met |
-| wake_code0, wake_code31: wake at the ends of the trim range | 1000 ns | 540, 547 ns | 687 ns at ss, 697 ns at fs | met |
-| dac_lsb: DAC step at OUT | 2.9 to 3.5 mV | 3.23 mV | 3.13 mV at ss, 3.38 mV at ff | met |
-| dac_dnl, dac_monotonic | 0.5 LSB, 0 | 0.034 LSB, 0 | 0.039 LSB at ff | met |
-| dac_range_low, dac_range_high | 45 mV | 49.3, 50.8 mV | 47.8, 49.2 mV at ss | met |
+| wake_code0, wake_code31: wake at the ends of the trim range | 1000 ns | 541, 548 ns | 688 ns at ss, 698 ns at fs | met |
+| dac_lsb: DAC step at OUT (tt, ss, ff) | 2.9 to 3.5 mV | 3.23 mV | 3.13 mV at ss, 3.38 mV at ff | met |
+| dac_dnl, dac_monotonic (tt, ss, ff) | 0.5 LSB, 0 | 0.034 LSB, 0 | 0.039 LSB at ff | met |
+| dac_range_low, dac_range_high (tt, ss, ff) | 45 mV | 49.3, 50.8 mV | 47.8, 49.2 mV at ss | met |
 | round_trim, round_cases: rounded search about a code boundary | 0 wrong, 4 judged | 0 wrong, 6 judged | | met |
 | ctrl_wake_reset: logic as kit gates cleared after wake | 0 | | 0 at ff | met |
 | junction_charge: pair's bulk charge at count 16 | 0.02 step | | 0.025 step at fs | missed after three attempts, open |
 | readout_phase_margin (`signoff/readout.toml`, extracted) | 55 deg | 80.3 deg | 62.4 deg at ss with bcs passives | met |
 
-The figures come from the clean-clone run of `.ci/run` on commit f4c8a89 (2026-12-26), which runs
+The figures come from the clean-clone run of `.ci/run` on commit 9654c5c (2026-12-26), which runs
 `signoff run` on `signoff/betwixt.toml` and `signoff/readout.toml`. The read-out is extracted in every
-bench, and the other blocks are their schematics. The drawn core measures 18949 um2 and adds 643 fF of
-wiring, 9.0 fF of it between SUM and FB. The read-out loop in detail (tt, extracted, loop bench): A0
+bench, and the other blocks are their schematics. The drawn core measures 19038 um2 and adds 651 fF of
+wiring, 7.1 fF of it between SUM and FB. The read-out loop in detail (tt, extracted, loop bench): A0
 74 dB, compute crossover 5.4 MHz, input pair V_SD 178 mV, source-well forward bias 262 mV at rest and
 up to 375 mV while the plates fall (mac bench, before the feedback array was redrawn). The open rows
 and parts are listed in `signoff/pending` with their reasons, the design failures met so far in
@@ -102,17 +102,17 @@ high and the one with them low must see the same OUT - VBASE at every compare wh
 code (within 50 uV; 10 to 21 uV seen), and each search's code, once handed over, must leave a count-0
 residual within 3.75 mV (half the largest DAC step the dac_lsb row allows, plus the comparator_offset
 limit). Two searches that part on a compare whose input lies on the comparator's threshold are a tie,
-printed under trim_repeat: at ff both see +0.425 mV at code 17, the first finds 16 and the second 17.
+printed under trim_repeat: at ff both see +0.464 mV at code 17, the first finds 16 and the second 17.
 
 The trimmed transfer (mac bench, same run):
 
 | corner | trim code | offset (mV) | gain error (%) | error (step) |
 |---|---|---|---|---|
-| tt | 17 | 1.72 | -0.53 | 0.064 |
-| ss | 17 | 1.28 | -0.39 | 0.051 |
-| ff | 17 | 2.70 | -0.95 | 0.097 |
-| sf | 16 | -1.36 | -0.37 | 0.107 |
-| fs | 17 | 1.09 | -0.91 | 0.108 |
+| tt | 17 | 1.75 | +0.05 | 0.071 |
+| ss | 17 | 1.30 | +0.15 | 0.073 |
+| ff | 17 | 2.74 | -0.34 | 0.098 |
+| sf | 16 | -1.33 | +0.22 | 0.046 |
+| fs | 17 | 1.12 | -0.35 | 0.042 |
 
 Wake depends on where PD is released in its window of 40 to 180 ns after a CLK rise, because the
 first RST opening comes about 165 ns after an early release and 25 ns after a late one. The wake bench
@@ -120,15 +120,15 @@ releases PD at both ends, after 2 us of power-down, at fused codes 16, 0 and 31 
 
 | corner | 40 ns, code 16 | 180 ns, code 16 | 40 ns, code 0 | 180 ns, code 0 | 40 ns, code 31 | 180 ns, code 31 |
 |---|---|---|---|---|---|---|
-| tt | 296 | 543 | 283 | 540 | 333 | 547 |
-| ss | 689 | 549 | 687 | 546 | 692 | 552 |
-| ff | 680 | 540 | 254 | 535 | 685 | 544 |
-| sf | 336 | 536 | 673 | 533 | 679 | 540 |
-| fs | 284 | 552 | 283 | 549 | 697 | 556 |
+| tt | 298 | 544 | 285 | 541 | 336 | 548 |
+| ss | 690 | 550 | 688 | 548 | 693 | 553 |
+| ff | 682 | 541 | 255 | 537 | 686 | 546 |
+| sf | 349 | 537 | 674 | 534 | 680 | 541 |
+| fs | 286 | 554 | 284 | 551 | 698 | 558 |
 
 A late release always loses the first compute phase. An early release makes it only where the bias
-has settled by the first RST opening: SUM is then 0.8 to 9 mV short of its reset level at tt and up to
-81 mV short at ss (code 0), which is the open bias item in `signoff/pending`.
+has settled by the first RST opening: SUM is then 0.9 to 9 mV short of its reset level at tt and up to
+79 mV short at ss (code 0), which is the open bias item in `signoff/pending`.
 
 The noise row is an estimate from the .noise spectra of the compute and reset configurations, because
 ngspice has no periodic noise analysis. The compute spectrum is weighted by the double sampling over
@@ -139,9 +139,9 @@ the reset noise frozen at the RST opening enters with the measured SUM gain (its
 
 | corner | compute | reset | plates | ADC | total |
 |---|---|---|---|---|---|
-| tt | 1196 | 1309 | 131 | 91 | 1780 |
-| ss | 1232 | 1341 | 120 | 87 | 1827 |
-| ff | 1196 | 1311 | 151 | 99 | 1783 |
+| tt | 1198 | 1332 | 132 | 91 | 1799 |
+| ss | 1233 | 1363 | 120 | 87 | 1844 |
+| ff | 1199 | 1336 | 152 | 99 | 1804 |
 
 ## Use
 
@@ -189,11 +189,11 @@ script (`make rules`), and run `signoff run` on every configuration in `signoff/
 
     make test
 
-`.ci/run` runs the same from a clean clone. In the clean-clone run of commit abbfd06, with nothing
-else running, it took 1948 s (32 minutes) on 8 cores and 182 core-minutes (user plus sys); runs of
-the same benches on 9890e13 and b2f272a took 175 and 191 core-minutes. On a machine with 2 cores
-that is roughly 90 to 100 minutes of CI's 120, an estimate from the core-minutes that has not been
-run. The zero bench's 20 mismatch samples take about a third of the core-minutes.
+`.ci/run` runs the same from a clean clone. In the clean-clone run of commit 9654c5c, with nothing
+else running, it took 1855 s (31 minutes) on 8 cores and 164.5 core-minutes (user plus sys). On a
+machine with 2 cores that is roughly 85 minutes of CI's 120, an estimate from the core-minutes that
+has not been run. The zero bench's 20 mismatch samples take about a quarter of the core-minutes,
+the column, wake and mac benches most of the rest.
 
 Records too long for CI are make targets that write their result into `doc/`, with the command and
 the date, with the read-out extracted and the other blocks from their schematics. The crossings,
