@@ -301,9 +301,11 @@ says so, and its test stands in ``signoff/pending``.
      - ``make drift`` ran fs and ss only. At ff one die reached 0.402 step and one stopped the
        solver after PD's release in its trim run.
      - medium
-     - The drift record covers fs, ss, ff and sf. The feedback array of E4 takes 0.35% off the ff
-       gain error. The solver stops are not mended yet.
-     - ``make drift`` (``doc/drift.md``): 78 of 80 runs finished, none over 0.4 step (worst 0.312
-       step at ff), 26 offsets at count 0 over the 0.07 step drift term (worst 0.164 step at ff).
-       Seed 12 at ff and seed 17 at ss stop on "timestep too small" at the first RST opening after
-       a wake; both stand in ``signoff/pending``.
+     - The drift record covers fs, ss, ff and sf. The feedback array of E4, with its fractional
+       unit sized to centre the gain at tt, takes the ff dies back under 0.4 step. The logic's
+       co-simulation senses its inputs through a 100 ps bridge instead of 10 ps, which ran the two
+       recorded stops through, but another die stops in the same way and the cause is not found.
+     - ``make drift`` on the landed circuit (``doc/drift.md``): 79 of 80 runs finished, none over
+       0.4 step (worst 0.299 step at ff, a die at code 31), 34 offsets at count 0 over the 0.07 step
+       drift term. Seed 14 at sf stops on "timestep too small" at the first RST opening after a
+       wake; it stands in ``signoff/pending``.

@@ -443,7 +443,7 @@ carried it, the comparator bench stopped at sf on "timestep too small" at 413 ns
 IREF, the junction charge at ff rose from 0.018 to 0.043 step, and the run took 205 core-minutes.
 Attempt 2 is not in the product.
 
-## Solver stops in the drift record
+## Solver stops in the drift record (open)
 
 `make drift` at fs, ss, ff and sf on 2026-12-26 lost two of its 80 runs to "timestep too small",
 both at 1.40 us, the first RST opening after PD's release: seed 12 at ff in its trim run (25 C,
@@ -456,5 +456,7 @@ about one gate delay of the kit, the ff trim run went through (code 13) and so d
 on the logic's dac_bridge also ran the ff deck through. The sense bridge now takes 100 ps. The
 rounding, zero and column benches at tt gave the same codes and figures with it. A drift run with
 the sense bridge and the redrawn feedback array (fractional unit 3.7 um) then stopped another die in
-the same way, seed 16 at fs in its trim run at 3.20 us, in the middle of the search; its cause is
-not found.
+the same way, seed 16 at fs in its trim run at 3.20 us, in the middle of the search, and the record
+of the landed circuit (fractional unit 3.3 um) stopped seed 14 at sf in its trim run at 1.40 us,
+again at the first RST opening after the wake. The bridge moved the stops to other dies rather than
+removing their cause, which is not found, so the item stays open.
