@@ -192,8 +192,8 @@ script (`make rules`), and run `signoff run` on every configuration in `signoff/
 `.ci/run` runs the same from a clean clone. In the clean-clone run of commit 9654c5c, with nothing
 else running, it took 1855 s (31 minutes) on 8 cores and 164.5 core-minutes (user plus sys). On a
 machine with 2 cores that is roughly 85 minutes of CI's 120, an estimate from the core-minutes that
-has not been run. The zero bench's 20 mismatch samples take about a quarter of the core-minutes,
-the column, wake and mac benches most of the rest.
+has not been run. The zero bench (20 mismatch samples and five corners) takes about a quarter of the
+core-minutes, the column, wake and mac benches most of the rest.
 
 Records too long for CI are make targets that write their result into `doc/`, with the command and
 the date, with the read-out extracted and the other blocks from their schematics. The crossings,
