@@ -190,9 +190,10 @@ script (`make rules`), and run `signoff run` on every configuration in `signoff/
     make test
 
 `.ci/run` runs the same from a clean clone. In the clean-clone run of commit 9654c5c, with nothing
-else running, it took 1855 s (31 minutes) on 8 cores and 164.5 core-minutes (user plus sys). On a
-machine with 2 cores that is roughly 85 minutes of CI's 120, an estimate from the core-minutes that
-has not been run. The zero bench (20 mismatch samples and five corners) takes about a quarter of the
+else running, it took 1855 s (31 minutes) on 8 cores and 164.5 core-minutes (user plus sys); the
+same benches on 5aa2bbe, which changed only comments and text, took 1991 s and 182.2 core-minutes,
+over the 180 that a 2-core machine needs to land inside CI's 120 minutes. On a machine with 2 cores
+that is roughly 85 to 95 minutes, an estimate from the core-minutes that has not been run. The zero bench (20 mismatch samples and five corners) takes about a quarter of the
 core-minutes, the column, wake and mac benches most of the rest.
 
 Records too long for CI are make targets that write their result into `doc/`, with the command and
