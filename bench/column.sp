@@ -11,14 +11,14 @@ Vclk CLK_SOURCE 0 PULSE(0 {vdd} 0 1n 1n 199n 400n)
 Xclk CLK CLK_SOURCE VBENCH 0 sg13g2_buf_4
 .model stimulus d_source(input_file="$ROOT/bench/stimulus/column.vec")
 
-.tran 1n 22.40u
+.tran 1n 21.20u
 
 .control
 save v(vdd) v(out) v(vbase) v(tdone) v(tc4) v(tc3) v(tc2) v(tc1) v(tc0) v(xmacro.d4) v(xmacro.d3) v(xmacro.d2) v(xmacro.d1) v(xmacro.d0)
 run
 * half the supply at its final level: the supply rises from 0 at the start
 let half = v(vdd)[length(v(vdd)) - 1] / 2
-compose samples values 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 39 49 50 51 52 53 54 55
+compose samples values 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 38 46 47 48 49 50 51 52
 compose expected values 0 1 0 1 0 0 1 1 1 0 1 0 0 1 1 0 1 0 0 9 0 5 4 3 9
 setplot tran1
 let errors = 0
@@ -35,10 +35,10 @@ while index < length(samples)
   if samples[index] < 23
     let level = reference
   end
-  if samples[index] eq 39
+  if samples[index] eq 38
     let residual_first = out_sample - base_sample
   end
-  if samples[index] eq 49
+  if samples[index] eq 46
     let residual_second = out_sample - base_sample
   end
   let decoded = floor((out_sample - level) / 28m + 0.5)
@@ -52,7 +52,7 @@ while index < length(samples)
   let index = index + 1
 end
 
-* each search judged by the count-0 residual of its own code once handed over (samples 39 and 49):
+* each search judged by the count-0 residual of its own code once handed over (samples 38 and 46):
 * half the DAC's largest step (the dac_lsb limit, 3.5 mV) plus the comparator's allowance (the
 * comparator_offset limit, 2 mV)
 let residual_limit = 3.75m
@@ -71,7 +71,7 @@ end
 let input_limit = 50u
 let search_input_uv = 0
 compose first_compares values 31 32 33 34 35
-compose second_compares values 41 42 43 44 45
+compose second_compares values 40 41 42 43 44
 let index = 0
 while index < 5
   let at_first = first_compares[index] * 400n - 3n
@@ -117,14 +117,14 @@ end
 foreach bit 4 3 2 1 0
   meas tran bit_first find v(tc$bit) at=14.5u
   meas tran bit_second find v(tc$bit) at=18.5u
-  meas tran bit_final find v(tc$bit) at=22.38u
-  meas tran bit_dac find v(xmacro.d$bit) at=22.38u
+  meas tran bit_final find v(tc$bit) at=21.18u
+  meas tran bit_dac find v(xmacro.d$bit) at=21.18u
   foreach name first second final dac
     let code_$name = code_$name * 2 + (bit_$name gt half)
   end
 end
 meas tran done_first find v(tdone) at=14.5u
-meas tran done_final find v(tdone) at=22.38u
+meas tran done_final find v(tdone) at=21.18u
 if done_first lt half
   let errors = errors + 1
 end

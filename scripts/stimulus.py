@@ -94,16 +94,16 @@ def column(weights=0xB2E5, patterns=(0xFFFF, 0x0000, 0xAAAA, 0x5555, 0x0F0F, 0xF
     vectors.set(cycle(36, CHANGE), SELECT=1)
     vectors.activations(cycle(37, CHANGE), 0)
     vectors.set(cycle(37, CHANGE), TRIM_MODE=0)
-    expected.append((39, 0))
+    expected.append((38, 0))
 
     # second search with every activation low, then its code handed over
-    vectors.set(cycle(39, CHANGE), TRIM_MODE=1)
-    vectors.set(cycle(47, CHANGE), TRIM_MODE=0)
-    expected.append((49, 0))
+    vectors.set(cycle(38, CHANGE), TRIM_MODE=1)
+    vectors.set(cycle(45, CHANGE), TRIM_MODE=0)
+    expected.append((46, 0))
     for index, bits in enumerate(patterns):
-        vectors.activations(cycle(49 + index, CHANGE), bits)
-        expected.append((50 + index, bin(bits & weights).count("1")))
-    return vectors, expected, 50 + len(patterns)
+        vectors.activations(cycle(46 + index, CHANGE), bits)
+        expected.append((47 + index, bin(bits & weights).count("1")))
+    return vectors, expected, 47 + len(patterns)
 
 
 def wake(weights=0x00FF, codes=(MID_CODE, 0, 31), releases=RELEASES):
@@ -158,9 +158,9 @@ def zero():
     vectors.set(0.0, PD=1)
     vectors.set(cycle(1, CHANGE), PD=0)
     vectors.set(cycle(4, CHANGE), TRIM_MODE=1)
-    vectors.set(cycle(11, CHANGE), SELECT=1)
-    vectors.set(cycle(12, CHANGE), TRIM_MODE=0)
-    return vectors, [(4, 0), (13, 0)], 13
+    vectors.set(cycle(10, CHANGE), SELECT=1)
+    vectors.set(cycle(11, CHANGE), TRIM_MODE=0)
+    return vectors, [(4, 0), (12, 0)], 12
 
 
 def startup():
