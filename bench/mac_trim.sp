@@ -10,7 +10,10 @@ Vclk CLK_SOURCE 0 PULSE(0 {vdd} 0 1n 1n 199n 400n)
 Xclk CLK CLK_SOURCE VBENCH 0 sg13g2_buf_4
 .model stimulus d_source(input_file="mac_trim.vec")
 
-.tran 1n 4.4u
+* the step is held to 0.5 ns because a 1 ns step across the RST opening after a CLK fall, which
+* no breakpoint marks, can send Newton far past the rails until PSP returns NaN, and ngspice then
+* retries every shorter step from that NaN (doc/failures.md)
+.tran 1n 4.4u 0 0.5n
 .save v(vdd) v(tdone) v(tc4) v(tc3) v(tc2) v(tc1) v(tc0)
 .meas tran level find v(vdd) at=4.39u
 .meas tran done find v(tdone) at=4.39u

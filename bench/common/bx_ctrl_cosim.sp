@@ -13,8 +13,7 @@ XIN8 t0_a T0 VDDC VSS sg13g2_buf_1
 
 ASENSE [clkd_a rstn_a cmp_a mode_a t4_a t3_a t2_a t1_a t0_a]
 + [clkd_d rstn_d cmp_d mode_d t4_d t3_d t2_d t1_d t0_d] bx_ctrl_sense
-* about one kit gate delay; with 10 ps two drift runs stopped on "timestep too small" at the first
-* RST opening after wake, but another die still stops there with 100 ps (doc/failures.md)
+* about one kit gate delay
 .model bx_ctrl_sense adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p
 
 * pin order is msb first on both vectors of bx_ctrl_cosim

@@ -443,20 +443,36 @@ carried it, the comparator bench stopped at sf on "timestep too small" at 413 ns
 IREF, the junction charge at ff rose from 0.018 to 0.043 step, and the run took 205 core-minutes.
 Attempt 2 is not in the product.
 
-## Solver stops in the drift record (open)
+## Solver stops in the drift record
 
 `make drift` at fs, ss, ff and sf on 2026-12-26 lost two of its 80 runs to "timestep too small",
-both at 1.40 us, the first RST opening after PD's release: seed 12 at ff in its trim run (25 C,
-1.0 V on the ff process) and seed 17 at ss in its count run. ngspice named no node ("cause
-unrecorded"), so the step had been cut by breakpoints and not by a device's truncation error, and a
-copy of the ff trim deck stopped at the same instant, 0.3 ns before RST and CLKD move. The trim
-logic's co-simulation sensed its inputs through an adc_bridge with a 10 ps delay. With 100 ps,
-about one gate delay of the kit, the ff trim run went through (code 13) and so did the ss count run
-(code 16); a minimum breakpoint spacing of 1 ps (`minbreak`) did not help, and a 500 ps output edge
-on the logic's dac_bridge also ran the ff deck through. The sense bridge now takes 100 ps. The
-rounding, zero and column benches at tt gave the same codes and figures with it. A drift run with
-the sense bridge and the redrawn feedback array (fractional unit 3.7 um) then stopped another die in
-the same way, seed 16 at fs in its trim run at 3.20 us, in the middle of the search, and the record
-of the landed circuit (fractional unit 3.3 um) stopped seed 14 at sf in its trim run at 1.40 us,
-again at the first RST opening after the wake. The bridge moved the stops to other dies rather than
-removing their cause, which is not found, so the item stays open.
+both at 1.40 us: seed 12 at ff in its trim run (25 C, 1.0 V on the ff process) and seed 17 at ss in
+its count run. ngspice named no node ("cause unrecorded"). A 100 ps sense bridge in the logic's
+co-simulation, in place of 10 ps, ran both through, but the record of the landed circuit then
+stopped seed 14 at sf in its trim run at the same instant, and an earlier circuit had stopped seed
+16 at fs at 3.20 us, in the middle of the search.
+
+The cause is a Newton runaway, not a breakpoint. After the CLK fall at 1.400 us the step doubles
+back to the 1 ns bound within 3 ns, and RST opens and CLKD falls about 2.9 ns after CLK, on the
+slow R1 ramp inside the phase generator, which no breakpoint marks. One 1 ns step (1.40285 to
+1.40385 us on seed 14) then holds the whole cascade through the phase generator, the two
+synchroniser flops' clock inverters and the sense buffer, at the first CLKD fall at which the
+second flop's master latch has to change state. With floating-point traps set from start-up (gdb,
+`set $mxcsr = 0x1f00`), the first invalid operation of the run is a square root inside PSP103 on
+the first synchroniser flop, on the first try of that step. Its Newton iterates reach 3.4 V on the
+phase generator's CKB at the fourth iteration, kilovolts in the second flop's latch at the
+thirteenth and 1e86 before the NaN. ngspice does not put the accepted solution back after a failed
+step, and the OSDI models read their terminal voltages from the last iterate, so every shorter retry
+starts from the NaN and fails, and a NaN records no node. With `set ngdebug` the NaN is reported at
+RBIAS, the first node of the matrix that no source fixes, which is why earlier stops seemed to lie
+at the bench reference. The bridge delays only moved the breakpoints that the logic sets after each
+CLKD rise, and with them the step history, so the stop moved from die to die.
+
+Over the window from 1.3995 to 1.42 us on seed 14, the largest iterate of any attempt was 1e86 at a
+1 ns maximum step, 2.72 V at 0.5 ns (the attempt is rejected and the run goes on) and 1.34 V at
+0.25 ns. At 0.5 ns the trim runs of seed 14 at sf (code 16), and of seed 12 at ff and seed 16 at
+fs, which had stopped on earlier circuits, ran through in 136 to 147 s (131 to 133 s for the two
+that run at 1 ns), and at 0.25 ns with the same codes in 222 to 233 s. The trim deck of the mac bench
+now takes a 0.5 ns maximum step, which costs CI about 1 core-minute, while 0.25 ns would cost about
+8. The other column decks have the same RST edges after every CLK edge and keep 1 ns for CI's time;
+their runs in CI run through, and a run that stops there fails its rows.
