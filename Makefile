@@ -36,8 +36,12 @@ vectors:
 	@for bench in $(VECTORS); do $(PYTHON) scripts/stimulus.py $$bench bench/stimulus/$$bench.vec > /dev/null; done
 	$(PYTHON) scripts/gen_trim_dac.py > cells/bx_trim_dac.spice
 
+# at most six simulations at once: with eight on the eight cores each took up to about 30% more CPU
+# time than alone, which the core-minute budget of CI pays
+SIGNOFF_JOBS ?= $(shell n=$$(nproc); [ $$n -gt 6 ] && n=6; echo $$n)
+
 signoff: build
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	@status=0; for config in $(CONFIGS); do signoff run $$config -j $(SIGNOFF_JOBS) || status=1; done; \
 	echo "== open items (signoff/pending) =="; cat signoff/pending; exit $$status
 
 test: unit generated rules signoff

@@ -250,11 +250,15 @@ says so, and its test stands in ``signoff/pending``.
      - high
      - The wake bench releases PD 40 ns and 180 ns after a CLK rise, each after 2 us of power-down,
        at codes 16, 0 and 31, takes the worse release for each row and prints SUM's shortfall at
-       the first RST opening after an early release. The bias redesign is open after two attempts
+       the first RST opening after an early release. The bias redesign is open after three attempts
        (``doc/failures.md``). The second, a boost on PB and VPB that watches its own line, brought
        PB from above with no undershoot and made the first sample at ff and tt, but at ss the OTA's
        load gate lags the bias and the OTA rails in the first reset phase, and in CI it stopped the
-       comparator bench at sf and doubled the junction charge at ff, so it is not in the product.
+       comparator bench at sf and doubled the junction charge at ff. The third adds faster bias
+       lines and holds the OTA's first stage at VBASE in power-down. On the read-out schematic it
+       brings SUM's shortfall to 1.34 mV at ss and 1.24 mV at ff (58.9 and 5.79 mV before) and every
+       early release makes its first sample, while PB still dips 10.2 mV at ff. Its 50 devices are
+       not drawn yet, so neither is in the product.
      - Rows wake, wake_code0 and wake_code31 at every corner for the worse release; wake_fast
        (stretch); sum_shortfall_mv printed. The bias items stand in ``signoff/pending``.
    * - E3
@@ -277,11 +281,15 @@ says so, and its test stands in ``signoff/pending``.
        of the model's perimeter term, so the weight cell's unit carries the same 0.325 fF and Cs/Cf
        stays a ratio of like units. The wiring besides the units' own fringe is about 1.4 fF. The
        fractional unit is 3.3 um rather than 3.7 um, which takes back the loop's finite gain and
-       the wiring at tt.
+       the wiring at tt. A third attempt, measured cause by cause, is recorded in
+       ``doc/failures.md``: idle plates sag at ff through the leak of the long pull-down stack, and
+       the fixed extracted fringe does not follow the cap corner. A minimum-length stack behind the
+       plate resistor with the row unit's fringe held at every cap corner brought ff within 0.022%
+       of tt, but it stopped the column bench at ss, so it is not in the product.
      - The mac bench prints sum_fb_wire_ff (7.13 fF, most of it the units' fringe) and
        gain_error_pct at every corner: +0.05% at tt, -0.34% at ff, +0.15% at ss. The aim of 0.15%
        from tt is met at ss and not at ff, where the column from schematics alone already moves
-       -0.18%; two attempts are in ``doc/failures.md`` and the item stands in ``signoff/pending``.
+       -0.18%; three attempts are in ``doc/failures.md`` and the item stands in ``signoff/pending``.
    * - E5
      - CI took 52 minutes on 8 cores and 322 core-minutes, over 160 minutes on a machine with 2
        cores, before the model and the flow join it.
@@ -302,10 +310,10 @@ says so, and its test stands in ``signoff/pending``.
        solver after PD's release in its trim run.
      - medium
      - The drift record covers fs, ss, ff and sf. The feedback array of E4, with its fractional
-       unit sized to centre the gain at tt, takes the ff dies back under 0.4 step. The logic's
-       co-simulation senses its inputs through a 100 ps bridge instead of 10 ps, which ran the two
-       recorded stops through, but another die stops in the same way and the cause is not found.
-     - ``make drift`` on the landed circuit (``doc/drift.md``): 79 of 80 runs finished, none over
+       unit sized to centre the gain at tt, takes the ff dies back under 0.4 step. The solver stop
+       was a Newton runaway in one 1 ns step across the RST opening after a CLK fall, in the
+       synchroniser's latch, until PSP returned NaN and every retry started from it; the mac
+       bench's trim deck now takes a 0.5 ns maximum step (``doc/failures.md``).
+     - ``make drift`` on the landed circuit (``doc/drift.md``): 80 of 80 runs finished, none over
        0.4 step (worst 0.299 step at ff, a die at code 31), 34 offsets at count 0 over the 0.07 step
-       drift term. Seed 14 at sf stops on "timestep too small" at the first RST opening after a
-       wake; it stands in ``signoff/pending``.
+       drift term, which also holds the trim residual.

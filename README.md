@@ -208,12 +208,10 @@ the bench pins got their present drivers, and have not been run again since:
 - readback-seed: no read-back error on any of CI's first six draws at tt, the sixth with +23.8 mV
   before trim (code 10 found and fused).
 
-The drift record was run on 2026-12-26 on the circuit of commit 9654c5c: 20 seeds trimmed at 25 C and
-1.0 V on each of fs, ss, ff and sf, then run at that corner. Of 80 runs, 79 finished, none over
+The drift record was run on 2026-12-26 on the circuit of commit 6cb5847: 20 seeds trimmed at 25 C
+and 1.0 V on each of fs, ss, ff and sf, then run at that corner. All 80 runs finished, none over
 mac_error's 0.4 step (worst 0.299 step at ff, a die trimmed to code 31), and 34 have an offset at
-count 0 over the budget's 0.07 step drift term (the figure also holds the trim residual). One stopped
-on "timestep too small" at the first RST opening after a wake (seed 14 at sf in its trim run); it is
-listed in the record and in `signoff/pending`.
+count 0 over the budget's 0.07 step drift term (the figure also holds the trim residual).
 
 | target | record | what it runs |
 |---|---|---|

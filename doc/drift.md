@@ -21,7 +21,7 @@ Each mismatch seed is trimmed at 25 C and 1.0 V on its process (fs, ss, ff, sf),
 | 11 | 15 | 0.061 | 0.050 | 15 | 0.068 | 0.002 | 14 | 0.129 | 0.111* | 15 | 0.078 | 0.011 |
 | 12 | 14 | 0.155 | 0.130* | 14 | 0.069 | 0.069 | 14 | 0.113 | 0.080* | 14 | 0.058 | 0.058 |
 | 13 | 9 | 0.173 | 0.134* | 9 | 0.105 | 0.062 | 9 | 0.187 | 0.145* | 9 | 0.100 | 0.053 |
-| 14 | 17 | 0.081 | 0.081* | 16 | 0.020 | 0.009 | 17 | 0.131 | 0.131* | failed | failed | failed |
+| 14 | 17 | 0.081 | 0.081* | 16 | 0.020 | 0.009 | 17 | 0.131 | 0.131* | 16 | 0.036 | 0.004 |
 | 15 | 11 | 0.151 | 0.105* | 10 | 0.063 | 0.063 | 10 | 0.247 | 0.198* | 10 | 0.070 | 0.070 |
 | 16 | 24 | 0.093 | 0.094* | 24 | 0.036 | 0.036 | 24 | 0.204 | 0.204* | 23 | 0.146 | 0.146* |
 | 17 | 9 | 0.244 | 0.193* | 10 | 0.157 | 0.123* | 9 | 0.230 | 0.182* | 9 | 0.051 | 0.007 |
@@ -29,8 +29,4 @@ Each mismatch seed is trimmed at 25 C and 1.0 V on its process (fs, ss, ff, sf),
 | 19 | 16 | 0.057 | 0.029 | 16 | 0.027 | 0.024 | 15 | 0.082 | 0.052 | 15 | 0.083 | 0.083* |
 | 20 | 18 | 0.051 | 0.023 | 18 | 0.041 | 0.041 | 18 | 0.042 | 0.042 | 18 | 0.028 | 0.018 |
 
-Of 80 runs, 1 failed, 0 exceed 0.4 step and 34 have an offset over the 0.07 step drift term. Among the runs that finished, the worst error is 0.299 step and the worst offset 0.299 step.
-
-Failed runs:
-
-- seed 14 at sf: ngspice failed in mac_trim
+Of 80 runs, 0 failed, 0 exceed 0.4 step and 34 have an offset over the 0.07 step drift term. Among the runs that finished, the worst error is 0.299 step and the worst offset 0.299 step.

@@ -391,6 +391,34 @@ schematics alone) and the wiring (-0.3%), so the fractional unit is now 3.3 um: 
 against the row unit's cparasitic, which follows the cap corner, adds about 0.14%. This is attempt
 2; the ff aim stays open.
 
+## Gain over corners (open, attempt 3)
+
+Scratch decks of the column with the read-out schematic split the gain's move from tt to ff. Idle
+plates sag during compute: the off device in an idle cell's pull-down stack is a long nmos, and the
+kit's long nmos leaks about ten times more when hot (3.7 nA at ff and 85 C against 0.34 nA at
+minimum length), which through the 190 kohm pull-up holds an idle plate 0.74 mV low at ff and
+0.07 mV at tt, -0.15% of gain. The pair's source-well junction during the SUM dip takes about
+-0.05%, the OTA's lower gain at ff (74.1 dB at tt, 70.6 dB at ff, loop bench) -0.02%, the settling
+tail gives +0.03%, and the MIM's area and perimeter terms at bcs -0.007%. The extracted read-out
+adds -0.14% for its fixed 5.87 fF of unit fringe against the row unit's cparasitic, which follows
+the cap corner, and -0.04% for its 1.4 fF of wire.
+
+Attempt 3 put the pull-down stack behind the plate resistor, so the nand3 drives the plate through
+the one rhigh and every stack device is of minimum length (an idle plate then sags 0.002 mV at ff),
+and held the row unit's 0.325 fF at every cap corner (`c={0.325f/cap_cpara}`), as the extraction
+holds the feedback units' fringe. The mac bench with the read-out extracted gave -0.008% at tt,
+-0.030% at ff, -0.099% at ss, -0.248% at fs and +0.18% at sf, so ff lies 0.022% and ss 0.091% from
+tt, and each half alone leaves ff 0.17% and 0.20% from tt. The plate now falls faster (SUM's
+minimum at ff 66 mV against 94 mV), and the junction charge rose from 0.0180 to 0.0187 step at ff
+and from 0.0254 to 0.0256 at fs. The zero bench at tt (offset before trim 1.397 mV), wake at ss
+(692 ns), noise at tt (1780 uV) and the column at tt ran as before, but the column bench at ss
+stopped on "timestep too small" at 16.0037 us, 3.7 ns after a CLK rise in the second search, with
+no node named, and at ff its two searches parted at the tie again. Small wire loads on the stack's
+inner nodes (0.5 fF and 0.2 fF) moved the ss stop to 14.40 us and stopped the mac bench's trim run
+at ff as well. The stop has the signature of the Newton runaway of the drift record: the new
+nand3 output swings rail to rail in about 100 ps through minimum devices inside a 1 ns step.
+Attempt 3 is not in the product.
+
 ## Power-down bench stop with the new pin drivers
 
 The first clean-clone run with the pins driven through kit poly stopped the pd bench at ff with
@@ -442,6 +470,34 @@ and start-up at ss went from 95.5 to 192.5 ns. In the clean-clone run of commit 
 carried it, the comparator bench stopped at sf on "timestep too small" at 413 ns with the trouble at
 IREF, the junction charge at ff rose from 0.018 to 0.043 step, and the run took 205 core-minutes.
 Attempt 2 is not in the product.
+
+## Bias after wake (open, attempt 3)
+
+Attempt 3 changes both the bias and the OTA, because with every bias line ideal the present OTA
+still rails in its first reset phase at ss (SUM 138 mV short). In bx_bias the PB, NS and VPB lines
+each carry three branches instead of one (6, 6 and 3 uA) and the VG replica is repeated three times,
+all as repeated instances at the same density, so every level is kept. The boost on PB watches its
+line, as in attempt 2: a replica unit is set against a 1 uA sink on NB and the shortfall is mirrored
+about 32 times onto PB, with a dead zone, on the boost's footer (alone it leaked 0.4 uA at ff); the
+DLB one-shot boosts VPB only. The cascode gates stay on IREF in power-down, because grounding them
+pulled IREF down at every wake, and a device gated by NB and switched by PD takes back the charge
+that the NB mirrors push onto NB at wake (+33 mV at ff without it). In bx_ota, G, A and B are held
+at VBASE in power-down, and a one-shot joins A and B to G for about 150 ns after the release. The
+three-branch VPB line also brings the trim DAC's unit line down in time, which at ss had stayed at
+VDD until about 140 ns after the release and set most of the old shortfall.
+
+On the read-out schematic, SUM's shortfall at the first RST opening after an early release fell from
+58.9 to 1.34 mV at ss, from 3.41 to 0.28 mV at tt and from 5.79 to 1.24 mV at ff; every early release
+makes its first sample, so wake is 298, 281 and 272 ns at ss, tt and ff (688, 542 and 538 before) and
+the stretch row wake_fast is met there. The rows wake_code0 and wake_code31 are then set by the late
+releases (up to 550 ns), which still lose the first compute phase. PB still dips 10.2 mV at ff on the
+way (-4.1 mV at the opening, VG +7.8 mV), against the aim of 2 mV. A wider NB device (7 um in place
+of 5.5 um) brought that dip to 2.6 mV but stopped the pd bench at ff on "timestep too small" 9 ns after
+a CLK rise. Supply current at tt rose from 60.6 to 75.7 uA, power-down current at ff from 160.8 to
+175.8 nA and start-up at ss from 96.5 to 154.5 ns; the phase margin was 75.7 deg at ss and 78.6 deg at
+ff, and the comparator bench at sf ran through. The 50 added devices are not drawn, so the extracted
+read-out, which CI simulates, does not match this schematic, and they would add about 8% to the
+time of every column bench. Attempt 3 is not in the product.
 
 ## Solver stops in the drift record
 
