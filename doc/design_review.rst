@@ -240,8 +240,9 @@ says so, and its test stands in ``signoff/pending``.
        search's code is handed over and its count-0 residual must lie within 3.75 mV (half the
        dac_lsb limit plus the comparator_offset limit). The strict comparison of the two codes is
        printed as its own figure.
-     - Row function at every corner (largest difference of the compare inputs 10 to 21 uV, residuals
-       1.1 to 2.6 mV, in the runs of ``doc/failures.md``); row trim_repeat (column.code_mismatch).
+     - Row function at every corner (largest difference of the compare inputs 10 to 21.5 uV,
+       residuals 0.79 to 1.81 mV in magnitude, clean-clone run of bcc7f95); row trim_repeat
+       (column.code_mismatch), 0 at every corner in that run.
    * - E2
      - At the first RST opening after a release at ff with code 31, PB was 9.8 mV low and VG 66 mV
        high, so SUM froze 8.4 mV short and the first sample was 15.5 mV off (26.8 mV at ss). The
@@ -300,11 +301,14 @@ says so, and its test stands in ``signoff/pending``.
        procedure: no write, a bench reference that settles in 300 ns, PD released in the second
        cycle, 13 cycles instead of 16. The comparator and DAC rows, which the specification sets
        no corner, run at tt, ss and ff. Maximum steps of 5 ns and 2 ns were tried and stopped or
-       upset the runs (``doc/failures.md``), so the 1 ns step stays. The run is inside 180
-       core-minutes but leaves 15 of the 40 that the model and the flow need, and the item stands
-       in ``signoff/pending``.
-     - The time of ``.ci/run`` in the README: 31 minutes and 164.5 core-minutes in the clean-clone
-       run of commit 9654c5c, against 32 minutes and 182 for abbfd06 and 52 minutes and 322 before.
+       upset the runs (``doc/failures.md``), so the 1 ns step stays. The zero bench hands the code
+       back one clock after TRIM_DONE (12 cycles), the column bench samples each hand-off in the
+       first compute phase after TRIM_MODE falls (53 cycles instead of 56), and signoff runs at
+       most six simulations at once. The newest run is over 180 core-minutes on a slower host, and
+       the item stands in ``signoff/pending``.
+     - The time of ``.ci/run`` in the README: 49 minutes and 222 core-minutes in the clean-clone
+       run of commit bcc7f95, on a host that ran unchanged benches about 40% slower than the run of
+       commit 9654c5c (31 minutes and 164.5 core-minutes); 52 minutes and 322 before the repair.
    * - E6
      - ``make drift`` ran fs and ss only. At ff one die reached 0.402 step and one stopped the
        solver after PD's release in its trim run.

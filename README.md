@@ -72,7 +72,7 @@ Rows of the project, in the same run:
 
 | row | limit | typical (tt) | worst corner | status |
 |---|---|---|---|---|
-| trim_repeat: the searches with every activation high and low give different codes | 0 | 0 | 1 at ff | missed at a tie, open |
+| trim_repeat: the searches with every activation high and low give different codes | 0 | 0 | 0 at every corner | met |
 | offset_untrimmed: zero count at mid code before trim, no mismatch | 7 mV (aim 5) | 1.41 mV | 2.26 mV at fs | met |
 | trim_handoff: DAC code other than TRIM_CODE after the hand-off, 20 samples | 0 | 0 | | met |
 | comparator_decisions, read at the CLKD edge (tt, ss, ff) | 0 | 0 | 0 | met |
@@ -88,7 +88,7 @@ Rows of the project, in the same run:
 | junction_charge: pair's bulk charge at count 16 | 0.02 step | | 0.025 step at fs | missed after three attempts, open |
 | readout_phase_margin (`signoff/readout.toml`, extracted) | 55 deg | 80.3 deg | 62.4 deg at ss with bcs passives | met |
 
-The figures come from the clean-clone run of `.ci/run` on commit 9654c5c (2026-12-26), which runs
+The figures come from the clean-clone run of `.ci/run` on commit bcc7f95 (2026-12-26), which runs
 `signoff run` on `signoff/betwixt.toml` and `signoff/readout.toml`. The read-out is extracted in every
 bench, and the other blocks are their schematics. The drawn core measures 19038 um2 and adds 651 fF of
 wiring, 7.1 fF of it between SUM and FB. The read-out loop in detail (tt, extracted, loop bench): A0
@@ -102,7 +102,9 @@ high and the one with them low must see the same OUT - VBASE at every compare wh
 code (within 50 uV; 10 to 21 uV seen), and each search's code, once handed over, must leave a count-0
 residual within 3.75 mV (half the largest DAC step the dac_lsb row allows, plus the comparator_offset
 limit). Two searches that part on a compare whose input lies on the comparator's threshold are a tie,
-printed under trim_repeat: at ff both see +0.464 mV at code 17, the first finds 16 and the second 17.
+printed under trim_repeat. In this run the two searches find the same code at every corner (at ff both
+16, residuals -0.80 and -0.79 mV); in the run of 9654c5c, whose deck sampled each hand-off one cycle
+later, they parted at ff on +0.464 mV at code 17.
 
 The trimmed transfer (mac bench, same run):
 
@@ -189,12 +191,14 @@ script (`make rules`), and run `signoff run` on every configuration in `signoff/
 
     make test
 
-`.ci/run` runs the same from a clean clone. In the clean-clone run of commit 9654c5c, with nothing
-else running, it took 1855 s (31 minutes) on 8 cores and 164.5 core-minutes (user plus sys); the
-same benches on 5aa2bbe, which changed only comments and text, took 1991 s and 182.2 core-minutes,
-over the 180 that a 2-core machine needs to land inside CI's 120 minutes. On a machine with 2 cores
-that is roughly 85 to 95 minutes, an estimate from the core-minutes that has not been run. The zero bench (20 mismatch samples and five corners) takes about a quarter of the
-core-minutes, the column, wake and mac benches most of the rest.
+`.ci/run` runs the same from a clean clone, with at most six simulations at once. Its newest clean-clone
+run, on commit bcc7f95 with nothing else running, took 2965 s (49 minutes) on 8 cores and 222.1
+core-minutes (user plus sys), over the 180 that a 2-core machine needs to land inside CI's 120 minutes;
+on 2 cores that is about 111 minutes of CPU on each, an estimate that has not been run. The same host ran
+benches whose decks did not change about 40% slower than in the run of 9654c5c (wake 453 s a run
+against 324 s, start-up 63 s against 46 s), which took 31 minutes and 164.5 core-minutes, so the figure
+depends on the host as much as on the benches. The zero bench (20 mismatch samples and five corners)
+takes a quarter of the core-minutes, the column, wake and mac benches most of the rest.
 
 Records too long for CI are make targets that write their result into `doc/`, with the command and
 the date, with the read-out extracted and the other blocks from their schematics. The crossings,
