@@ -99,7 +99,7 @@ and parts are listed in `signoff/pending` with their reasons, the design failure
 
 The trim search is judged by what it must do. In the column bench the search with every activation
 high and the one with them low must see the same OUT - VBASE at every compare while they try the same
-code (within 50 uV; 10 to 21 uV seen), and each search's code, once handed over, must leave a count-0
+code (within 50 uV; 10 to 21.5 uV seen), and each search's code, once handed over, must leave a count-0
 residual within 3.75 mV (half the largest DAC step the dac_lsb row allows, plus the comparator_offset
 limit). Two searches that part on a compare whose input lies on the comparator's threshold are a tie,
 printed under trim_repeat. In this run the two searches find the same code at every corner (at ff both
