@@ -9,7 +9,7 @@ include mk/logic.mk
 include mk/layout.mk
 include mk/records.mk
 
-.PHONY: all build test unit generated rules signoff column clean
+.PHONY: all build test unit generated rules signoff column plots clean
 
 all: build
 
@@ -46,9 +46,21 @@ signoff: build
 
 test: unit generated rules signoff
 
-# the column at typical: prints the transfer of every sample
+# the column at typical: its figures, then the transfer of every sample from the run's log
+COLUMN_LOG := $(BUILD)/signoff/column/spec/column/tt/run.log
+
 column: build
-	signoff sim signoff/betwixt.toml column --corner tt
+	signoff sim signoff/betwixt.toml column --corner tt --out $(BUILD)/signoff/column
+	@test -f $(COLUMN_LOG) || { echo "no column log at $(COLUMN_LOG)"; exit 1; }
+	@awk 'BEGIN { printf "%8s %9s %8s %12s\n", "sample", "expected", "decoded", "error (step)" } \
+	  /^sample / { printf "%8s %9s %8s %12s\n", $$2, $$4, $$6, $$8; rows++ } \
+	  /^errors/ { print } END { if (!rows) { print "no samples in the log"; exit 1 } }' $(COLUMN_LOG)
+
+# the datasheet's plots from the output folder of a signoff run (mac, loop and wake benches)
+PLOT_RUN ?= $(BUILD)/signoff/betwixt/spec
+
+plots:
+	$(PYTHON) scripts/datasheet_plots.py $(PLOT_RUN) doc
 
 clean: logic-clean layout-clean
 	rm -rf $(BUILD)

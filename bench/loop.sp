@@ -96,6 +96,13 @@ foreach case r c
   let pm_$case = 180 + ph[k-1] + x * (ph[k] - ph[k-1])
 end
 
+* loop gain curves for the datasheet's plot
+let gain_reset_db = db(t_r)
+let phase_reset_deg = 180 / pi * cph(t_r)
+let gain_compute_db = db(t_c)
+let phase_compute_deg = 180 / pi * cph(t_c)
+wrdata loop_gain.txt gain_reset_db phase_reset_deg gain_compute_db phase_compute_deg
+
 let pm = min(pm_r, pm_c)
 let ugf = fx_c / 1e6
 let a0 = db(t_r[0])
