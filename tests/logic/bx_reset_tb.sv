@@ -2,7 +2,9 @@
 
 module bx_reset_tb;
 
-  logic clkd = 1'b0;
+  logic clock = 1'b0;
+  logic held = 1'b0;
+  logic clkd;
   logic pd = 1'b0;
   logic cmp = 1'b0;
   logic trim_mode = 1'b0;
@@ -33,16 +35,19 @@ module bx_reset_tb;
     .trim_done (trim_done)
   );
 
-  // CLKD rises 13 ns after each CLK rise and falls with the RST opening
+  // CLKD rises 13 ns after each CLK rise and falls with the RST opening; bx_phase holds it high
+  // through power-down, which the free-running passes leave out
   initial begin
     #13;
     forever begin
-      clkd = 1'b1;
+      clock = 1'b1;
       #200;
-      clkd = 1'b0;
+      clock = 1'b0;
       #200;
     end
   end
+
+  assign clkd = clock | (pd & held);
 
   // the comparator toggles so that a search walks through its states
   always @(posedge clkd) cmp <= #5 ~cmp;
@@ -52,7 +57,7 @@ module bx_reset_tb;
     // Icarus 13 misreads $isunknown of a concatenation, so each output is tested alone
     if ($isunknown(dac_code) || $isunknown(trim_code) || $isunknown(trim_done)) begin
       unknown_outputs++;
-      $display("UNKNOWN %s at %0t ns: dac_code %b, trim_code %b, trim_done %b", label, $time,
+      $display("UNKNOWN %s at %.3f ns: dac_code %b, trim_code %b, trim_done %b", label, $realtime,
                dac_code, trim_code, trim_done);
     end
   endtask
@@ -61,13 +66,14 @@ module bx_reset_tb;
   always @(dac_code, trim_code, trim_done)
     if (armed) check("on change");
 
+  // PD falls offset ns ahead of a CLKD rise
   task automatic release_pd(input string label, input real offset);
-    @(posedge clkd);
+    @(posedge clock);
     #100;
     pd = 1'b1;
     #1;
     check({label, ", in reset"});
-    repeat (2) @(posedge clkd);
+    repeat (2) @(posedge clock);
     #(400.0 - offset);
     pd = 1'b0;
     #0.001;
@@ -78,6 +84,9 @@ module bx_reset_tb;
       check({label, ", after release"});
     end
   endtask
+
+  // on a CLKD rise and beside it, inside the high phase (the window of PD), and about the fall
+  real offsets[] = '{0.0, 0.1, -0.1, 5.0, -5.0, 300.0, 200.0, 200.1, 199.9};
 
   initial begin
     // power-on: every flop starts unknown until the first PD pulse
@@ -92,15 +101,16 @@ module bx_reset_tb;
     #1;
     check("after power-on");
 
-    for (int mode = 0; mode <= 1; mode++) begin
-      trim_mode = mode[0];
-      release_pd($sformatf("mode %0d, release on the CLKD edge", mode), 0.0);
-      release_pd($sformatf("mode %0d, release 0.1 ns before the edge", mode), 0.1);
-      release_pd($sformatf("mode %0d, release 0.1 ns after the edge", mode), -0.1);
-      release_pd($sformatf("mode %0d, release 5 ns before the edge", mode), 5.0);
-      release_pd($sformatf("mode %0d, release 5 ns after the edge", mode), -5.0);
-      release_pd($sformatf("mode %0d, release on the falling edge", mode), 200.0);
-    end
+    foreach (offsets[index])
+      for (int mode = 0; mode <= 1; mode++) begin
+        trim_mode = mode[0];
+        held = 1'b0;
+        release_pd($sformatf("trim mode %0d, free CLKD, %.1f ns before a rise", mode, offsets[index]),
+                   offsets[index]);
+        held = 1'b1;
+        release_pd($sformatf("trim mode %0d, CLKD held, %.1f ns before a rise", mode, offsets[index]),
+                   offsets[index]);
+      end
 
     // a search left to finish, then trim mode left
     repeat (8) @(posedge clkd);
