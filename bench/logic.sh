@@ -1,5 +1,4 @@
 #!/usr/bin/env bash
-# the trim logic's Icarus benches: the reset test on the RTL, the self-checking bench around the model
 set -euo pipefail
 
 root=$(cd "${1:-$(dirname "$0")/..}" && pwd)

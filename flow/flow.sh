@@ -1,5 +1,4 @@
 #!/usr/bin/env bash
-# the trim logic through the kit's stock ORFS flow; prints violations and the worse corner's slacks
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
