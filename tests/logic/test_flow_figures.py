@@ -1,3 +1,5 @@
+import contextlib
+import io
 import json
 import os
 import subprocess
@@ -84,6 +86,12 @@ class Figures(unittest.TestCase):
             self.values(CLEAN, {**ROUTE, "detailedroute__route__drc_errors": "N/A"})
 
 
+def run_main(work):
+    with contextlib.redirect_stdout(io.StringIO()) as out, contextlib.redirect_stderr(io.StringIO()):
+        status = figures.main(["figures.py", work])
+    return status, out.getvalue()
+
+
 class Work(unittest.TestCase):
     def write(self, work, corners=CLEAN, route=ROUTE):
         reports = Path(work) / "reports" / figures.FLOW_PATH
@@ -98,20 +106,24 @@ class Work(unittest.TestCase):
     def test_reads_work_folder(self):
         with tempfile.TemporaryDirectory() as work:
             self.write(work)
-            self.assertEqual(figures.main(["figures.py", work]), 0)
+            status, out = run_main(work)
+        self.assertEqual(status, 0)
+        self.assertIn("violations = 0\n", out)
+        self.assertIn("setup_slack_ns = 4.3640\n", out)
+        self.assertIn("hold_slack_ns = 0.1779\n", out)
 
     def test_missing_report_fails(self):
         with tempfile.TemporaryDirectory() as work:
             self.write(work, corners=None)
-            self.assertEqual(figures.main(["figures.py", work]), 1)
+            self.assertEqual(run_main(work)[0], 1)
         with tempfile.TemporaryDirectory() as work:
             self.write(work, route=None)
-            self.assertEqual(figures.main(["figures.py", work]), 1)
+            self.assertEqual(run_main(work)[0], 1)
 
     def test_unreadable_metrics_fail(self):
         with tempfile.TemporaryDirectory() as work:
             self.write(work, route="{\"detailedroute__route__drc")
-            self.assertEqual(figures.main(["figures.py", work]), 1)
+            self.assertEqual(run_main(work)[0], 1)
 
 
 class Script(unittest.TestCase):

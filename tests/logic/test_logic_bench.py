@@ -76,7 +76,7 @@ class Failures(unittest.TestCase):
         self.assertNotIn("failures =", result.stdout)
 
     def test_bench_that_ends_early_fails(self):
-        edit(self.root / "tests/logic/bx_reset_tb.sv", "    for (int mode = 0;", "    $finish;\n    for (int mode = 0;")
+        edit(self.root / "tests/logic/bx_reset_tb.sv", "    foreach (offsets[index])", "    $finish;\n    foreach (offsets[index])")
         result = run_bench(self.root)
         self.assertNotEqual(result.returncode, 0)
         self.assertIn("ended before its last check", result.stderr)
