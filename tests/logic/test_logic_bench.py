@@ -83,15 +83,16 @@ class Failures(unittest.TestCase):
 
 
 class Catches(unittest.TestCase):
-    # One run of both benches: trim_done left out of the reset, and the model's half unit with the
-    # wrong sign, so the search ends one code low wherever the offset lies inside the DAC's range.
+    # One run of both benches: trim_done left out of the reset, and the model given the half unit
+    # with the wrong sign, so the search ends one code low wherever the offset lies inside the
+    # DAC's range while the bench expects the right one.
     @classmethod
     def setUpClass(cls):
         cls.folder = tempfile.TemporaryDirectory()
         root = Path(cls.folder.name)
         copy_project(root)
         edit(root / "rtl/bx_ctrl.sv", "      trim_done <= 1'b0;\n    end else if", "    end else if")
-        edit(root / "model/bx_column_rnm.sv", "trimming ? HALF_UNIT : 0.0", "trimming ? -HALF_UNIT : 0.0")
+        edit(root / "tests/logic/bx_trim_tb.sv", ".HALF_UNIT (HALF_UNIT)", ".HALF_UNIT (-HALF_UNIT)")
         cls.result = run_bench(root)
 
     @classmethod
