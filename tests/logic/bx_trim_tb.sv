@@ -118,18 +118,38 @@ module bx_trim_lane #(
     #1;
   endtask
 
+  // activations and TRIM pins that a search must ignore
+  logic [15:0] search_act = '0;
+  logic [4:0] search_trim = 5'd16;
+
   task automatic search(input string label, input real offset, input real threshold);
     logic seen;
     dut.vos_mid = offset;
     dut.vcmp_os = threshold;
     after_rise(60);
     trim_mode = 1'b1;
+    act = search_act;
     @(posedge clk);
     #20;
     if (trim_done !== 1'b0) fail($sformatf("%s: TRIM_DONE not cleared at the start", label));
+    #40;
+    trim = search_trim;
     wait_done(label, 8, seen);
+    act = '0;
     check_code(label, offset, threshold);
     hand_off(label, offset);
+  endtask
+
+  task automatic write_weights(input logic [15:0] weights);
+    for (int row = 0; row < 16; row++) begin
+      bl = weights[row];
+      blb = ~weights[row];
+      #10;
+      wl[row] = 1'b1;
+      #20;
+      wl[row] = 1'b0;
+      #10;
+    end
   endtask
 
   // the search under way when PD is raised starts again from the top once PD falls
@@ -165,6 +185,7 @@ module bx_trim_lane #(
     after_rise(100);
     pd = 1'b0;
     repeat (3) @(posedge clk);
+    write_weights('1);
 
     // offsets across the DAC's range and beyond, both signs
     for (int step = -14; step <= 14; step++)
@@ -195,6 +216,17 @@ module bx_trim_lane #(
     // PD raised inside a search, after one and after four compares
     search_through_pd("pd after 1 compare", 12.0e-3, 0.0, 1);
     search_through_pd("pd after 4 compares", -20.0e-3, 0.0, 4);
+
+    // every activation high and the TRIM pins moving while the search runs
+    search_act = '1;
+    search_trim = 5'd3;
+    search("activations and trim pins", 7.0e-3, 0.0);
+    boundary = -(21 - 16 + HALF_UNIT) * LSB;
+    search("activations and trim pins, below boundary 21", boundary - delta, 0.0);
+    search_trim = 5'd29;
+    search("activations and trim pins, above boundary 21", boundary + delta, 0.0);
+    search_act = '0;
+    search_trim = 5'd16;
 
     // trim entered twice, on different offsets and then on the same one
     search("first entry", 9.0e-3, 0.0);
