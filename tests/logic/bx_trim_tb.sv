@@ -104,6 +104,8 @@ module bx_trim_lane #(
   task automatic hand_off(input string label, input real offset);
     real level;
     real expected;
+    #40;
+    act = '0;
     trim = trim_code;
     after_rise(60);
     trim_mode = 1'b0;
@@ -135,7 +137,6 @@ module bx_trim_lane #(
     #40;
     trim = search_trim;
     wait_done(label, 8, seen);
-    act = '0;
     check_code(label, offset, threshold);
     hand_off(label, offset);
   endtask
