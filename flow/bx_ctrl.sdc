@@ -21,7 +21,8 @@ set_input_delay -clock clkd -min [expr {$period - 30}] [get_ports cmp]
 set_input_delay -clock clkd -max $trim_late [get_ports {trim_mode trim[*]}]
 set_input_delay -clock clkd -min $trim_early [get_ports {trim_mode trim[*]}]
 
-# rst_n comes straight from the synchroniser's second flop, clocked by CLKD ahead of this block's tree
+# rst_n comes straight from the synchroniser's second flop, clocked by CLKD ahead of this block's
+# tree. Its clock-to-Q delay is left out of the input delay, which keeps removal on the safe side.
 set_driving_cell -lib_cell sg13g2_dfrbpq_1 -from_pin CLK -pin Q [get_ports rst_n]
 set_input_delay -clock clkd 0 [get_ports rst_n]
 
