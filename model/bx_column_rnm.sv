@@ -1,0 +1,132 @@
+`timescale 1ns/1ps
+
+module bx_column_rnm #(
+  parameter real STEP_V = 28.0e-3,        // step at gain_error 0 (Cu/Cf x VREF measured in the block run)
+  parameter real GAIN_ERROR = 0.0,        // fraction
+  parameter real TAU_NS = 12.0,           // compute settling time constant
+  parameter real SLEW_V_PER_NS = 0.02,
+  parameter real VOS_MID_V = 1.4e-3,      // OUT - VBASE at count 0, code 16, outside trim mode
+  parameter real LSB_V = 3.23e-3,         // DAC step at OUT
+  parameter real HALF_UNIT = -0.5,        // the half unit in trim mode, in LSB (it goes to B: negative)
+  parameter real VCMP_OS_V = 0.0,         // comparator input offset
+  parameter real T_WAKE_NS = 544.0,
+  parameter real T_RST_NS = 12.0,         // RST closes after CLK rises
+  parameter real T_CLKD_NS = 13.0,        // CLKD rises after CLK rises
+  parameter real T_OPEN_NS = 3.0,         // RST opens and CLKD falls after CLK falls
+  parameter real T_EVAL_NS = 4.0,         // EVAL rises after RST opens
+  parameter real T_TICK_NS = 1.0          // update interval of OUT
+) (
+  input  real        VDD, VSS, IREF, VREF, VBASE,
+  input  logic       CLK, PD, TRIM_MODE,
+  input  logic [15:0] ACT, WL,
+  input  logic       BL, BLB,
+  input  logic [4:0] TRIM,
+  output real        OUT,
+  output logic [4:0] TRIM_CODE,
+  output logic       TRIM_DONE,
+  output logic       OUT_VALID          // low for samples before t_wake after PD falls, and in power-down
+);
+
+  localparam real VREF_NOMINAL = 0.5;
+
+  // a die's offsets, set at run time by a testbench (dut.vos_mid = ...)
+  real vos_mid = VOS_MID_V;
+  real vcmp_os = VCMP_OS_V;
+
+  // weights, kept in power-down
+  logic [15:0] weight;
+
+  always_latch
+    for (int row = 0; row < 16; row++)
+      if (WL[row] && BL != BLB) weight[row] = BL;
+
+  // phases
+  logic clk_late, rst_late, eval_late;
+  logic clkd, rst, eval;
+
+  always @(posedge CLK) begin
+    clk_late <= #(T_CLKD_NS) 1'b1;
+    rst_late <= #(T_RST_NS) 1'b1;
+    eval_late <= #(T_RST_NS) 1'b0;
+  end
+
+  always @(negedge CLK) begin
+    clk_late <= #(T_OPEN_NS) 1'b0;
+    rst_late <= #(T_OPEN_NS) 1'b0;
+    eval_late <= #(T_OPEN_NS + T_EVAL_NS) 1'b1;
+  end
+
+  // CLKD stays high through power-down, so releasing PD brings no CLKD edge
+  assign clkd = PD | clk_late;
+  assign rst = PD | rst_late;
+  assign eval = eval_late & ~rst & ~TRIM_MODE;
+
+  // trim logic
+  logic rst_n, cmp;
+  logic [4:0] dac_code;
+
+  bx_reset_sync sync (
+    .clkd  (clkd),
+    .pd    (PD),
+    .rst_n (rst_n)
+  );
+
+  bx_ctrl ctrl (
+    .clkd      (clkd),
+    .rst_n     (rst_n),
+    .cmp       (cmp),
+    .trim_mode (TRIM_MODE),
+    .trim      (TRIM),
+    .dac_code  (dac_code),
+    .trim_code (TRIM_CODE),
+    .trim_done (TRIM_DONE)
+  );
+
+  // comparator
+  always @(posedge CLK)
+    cmp <= TRIM_MODE && OUT - VBASE > vcmp_os;
+
+  // read-out
+  function automatic real offset(input logic [4:0] code, input logic trimming);
+    real half = trimming ? HALF_UNIT : 0.0;
+    return vos_mid + (real'(int'(code)) - 16.0 + half) * LSB_V;
+  endfunction
+
+  // Icarus 13 miscounts $countones of an expression, so the rows are counted in a loop
+  function automatic int active_rows(input logic [15:0] rows);
+    int total = 0;
+    for (int row = 0; row < 16; row++) total += int'(rows[row]);
+    return total;
+  endfunction
+
+  function automatic real approach(input real from, input real to, input real dt);
+    real move = (to - from) * (1.0 - $exp(-dt / TAU_NS));
+    real limit = SLEW_V_PER_NS * dt;
+    if (move > limit) move = limit;
+    if (move < -limit) move = -limit;
+    return from + move;
+  endfunction
+
+  real step, target, released;
+  int count;
+
+  always @(negedge PD) released <= $realtime;
+
+  initial begin
+    clk_late = 1'b0;
+    rst_late = 1'b0;
+    eval_late = 1'b0;
+    released = 0.0;
+    OUT = 0.0;
+    OUT_VALID = 1'b0;
+  end
+
+  always #(T_TICK_NS) begin
+    step = STEP_V * (1.0 + GAIN_ERROR) * VREF / VREF_NOMINAL;
+    count = eval ? active_rows(weight & ACT) : 0;
+    target = VBASE + offset(dac_code, TRIM_MODE) + count * step;
+    OUT = PD ? VBASE : approach(OUT, target, T_TICK_NS);
+    OUT_VALID = !PD && VDD - VSS > 0.8 && IREF > 0.5e-6 && $realtime - released >= T_WAKE_NS;
+  end
+
+endmodule
