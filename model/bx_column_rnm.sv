@@ -84,7 +84,7 @@ module bx_column_rnm #(
 
   // comparator
   always @(posedge CLK)
-    cmp <= TRIM_MODE && OUT - VBASE > vcmp_os;
+    cmp <= TRIM_MODE && level($realtime) - VBASE > vcmp_os;
 
   // read-out
   function automatic real offset(input logic [4:0] code, input logic trimming);
@@ -99,33 +99,56 @@ module bx_column_rnm #(
     return total;
   endfunction
 
-  function automatic real approach(input real from, input real to, input real dt);
-    real move = (to - from) * (1.0 - $exp(-dt / TAU_NS));
-    real limit = SLEW_V_PER_NS * dt;
-    if (move > limit) move = limit;
-    if (move < -limit) move = -limit;
-    return from + move;
+  // OUT slews while it is more than SLEW_V_PER_NS x TAU_NS from its target, then settles
+  // exponentially; each change of the target starts a new segment from the level reached
+  real start_time, start_level, target, released;
+
+  function automatic real level(input real now);
+    real error = target - start_level;
+    real sign = error < 0.0 ? -1.0 : 1.0;
+    real knee = SLEW_V_PER_NS * TAU_NS;
+    real slewing = sign * error > knee ? (sign * error - knee) / SLEW_V_PER_NS : 0.0;
+    real elapsed = now - start_time;
+    if (elapsed < slewing) return start_level + sign * SLEW_V_PER_NS * elapsed;
+    return target - (slewing > 0.0 ? sign * knee : error) * $exp(-(elapsed - slewing) / TAU_NS);
   endfunction
 
-  real step, target, released;
-  int count;
-
-  always @(negedge PD) released <= $realtime;
+  // inputs read both here and at the clock edge trip a synthesis lint that does not apply to a model
+  /* verilator lint_off SYNCASYNCNET */
+  function automatic real goal();
+    real step = STEP_V * (1.0 + GAIN_ERROR) * VREF / VREF_NOMINAL;
+    int count = eval ? active_rows(weight & ACT) : 0;
+    return PD ? VBASE : VBASE + offset(dac_code, TRIM_MODE) + count * step;
+  endfunction
 
   initial begin
     clk_late = 1'b0;
     rst_late = 1'b0;
     eval_late = 1'b0;
     released = 0.0;
+    start_time = 0.0;
+    start_level = 0.0;
+    target = 0.0;
     OUT = 0.0;
     OUT_VALID = 1'b0;
   end
 
+  // the power-down clamp takes OUT to VBASE at once
+  always @(eval, ACT, weight, dac_code, TRIM_MODE, PD, VBASE, VREF, vos_mid) begin
+    start_level = PD ? VBASE : level($realtime);
+    start_time = $realtime;
+    target = goal();
+    OUT = level($realtime);
+  end
+  /* verilator lint_on SYNCASYNCNET */
+
+  always @(negedge PD) released <= $realtime;
+
+  // OUT is exact at every event and clock edge; the tick only refreshes it between them
+  always @(CLK) OUT = level($realtime);
+
   always #(T_TICK_NS) begin
-    step = STEP_V * (1.0 + GAIN_ERROR) * VREF / VREF_NOMINAL;
-    count = eval ? active_rows(weight & ACT) : 0;
-    target = VBASE + offset(dac_code, TRIM_MODE) + count * step;
-    OUT = PD ? VBASE : approach(OUT, target, T_TICK_NS);
+    OUT = level($realtime);
     OUT_VALID = !PD && VDD - VSS > 0.8 && IREF > 0.5e-6 && $realtime - released >= T_WAKE_NS;
   end
 
