@@ -8,6 +8,7 @@ VECTORS := column wake supply pd zero startup round
 include mk/logic.mk
 include mk/layout.mk
 include mk/records.mk
+include mk/model.mk
 
 .PHONY: all build test unit generated rules signoff column clean
 
