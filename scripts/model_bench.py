@@ -316,20 +316,13 @@ def main():
         model_level = (model[count][0] - model[count][1]) * 1e3
         column_level = (column[count][0] - column[count][1]) * 1e3
         print(f"count {count}: model {model_level:.2f} mV, transistors {column_level:.2f} mV")
-    print(f"cu_ff = {caps['cu_ff']:.4f}")
-    print(f"cf_ff = {caps['cf_ff']:.3f}")
-    print(f"ratio_step_mv = {ratio_step * 1e3:.4f}")
-    print(f"aimed_step_mv = {aim * 1e3:.4f}")
-    print(f"gain_error_pct = {parameters['GAIN_ERROR'] * 100:.3f}")
-    print(f"tau_ns = {tau:.2f}")
-    print(f"slew_v_per_ns = {slew:.4f}")
-    print(f"vos_mid_mv = {vos_mid * 1e3:.3f}")
-    print(f"lsb_mv = {lsb * 1e3:.4f}")
-    print(f"half_unit_lsb = {half_unit:.3f}")
-    print(f"vcmp_os_mv = {vcmp_os * 1e3:.4f}")
-    print(f"t_wake_ns = {wake:.1f}")
-    for name, value in phases.items():
-        print(f"phase_{name} = {value:.2f}")
+    figures = {"cu_ff": caps["cu_ff"], "cf_ff": caps["cf_ff"], "ratio_step_mv": ratio_step * 1e3,
+               "aimed_step_mv": aim * 1e3, "gain_error_pct": parameters["GAIN_ERROR"] * 100, "tau_ns": tau,
+               "slew_v_per_ns": slew, "vos_mid_mv": vos_mid * 1e3, "lsb_mv": lsb * 1e3, "half_unit_lsb": half_unit,
+               "vcmp_os_mv": vcmp_os * 1e3, "t_wake_ns": wake}
+    figures.update({f"phase_{name}": value for name, value in phases.items()})
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
     print(f"step_mv = {step * 1e3:.4f}")
     print(f"column_step_mv = {slope(column) * 1e3:.4f}")
     print(f"error_mv = {error:.3f}")
