@@ -9,6 +9,7 @@ import shlex
 import subprocess
 import sys
 import tempfile
+import textwrap
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -26,7 +27,7 @@ FIGURES = [("ratio_step_mv", "STEP_V", 1e-3), ("gain_error_pct", "GAIN_ERROR", 1
            ("half_unit_lsb", "HALF_UNIT", 1.0), ("vcmp_os_mv", "VCMP_OS_V", 1e-3), ("t_wake_ns", "T_WAKE_NS", 1.0),
            ("phase_rst_ns", "T_RST_NS", 1.0), ("phase_clkd_ns", "T_CLKD_NS", 1.0),
            ("phase_open_ns", "T_OPEN_NS", 1.0), ("phase_eval_ns", "T_EVAL_NS", 1.0)]
-RESULT = re.compile(r"^die (\d+) code (\d+) done (\d) valid (\d) zero (\S+) full (\S+)$", re.M)
+RESULT = re.compile(r"^die (\d+) code (\d+) done (\d) valid (\d) levels (.*)$", re.M)
 
 
 def parameters_from(text):
@@ -56,8 +57,9 @@ module yield_tb;
   ) dut (.*);
   always #200.0 CLK = ~CLK;
 
-  integer file, die, cycle, valid;
-  real offset, threshold, zero, full;
+  integer file, die, cycle, count, valid;
+  real offset, threshold;
+  real level [0:16];
 
   initial begin
     file = $fopen("{dies_file}", "r");
@@ -85,14 +87,17 @@ module yield_tb;
       TRIM = TRIM_CODE;
       @(posedge CLK) #60 TRIM_MODE = 1'b0;
 
-      // counts 0 and 16 with the fused code
+      // counts 0 to 16 with the fused code
       @(posedge CLK) #60 ACT = '0;
-      @(posedge CLK) #1 zero = OUT - VBASE;
-      valid = OUT_VALID;
-      #59 ACT = '1;
-      @(posedge CLK) #1 full = OUT - VBASE;
-      valid = valid & OUT_VALID;
-      $display("die %0d code %0d done %0d valid %0d zero %.6e full %.6e", die, TRIM, TRIM_DONE, valid, zero, full);
+      valid = 1;
+      for (count = 0; count <= 16; count++) begin
+        @(posedge CLK) #1 level[count] = OUT - VBASE;
+        valid = valid & OUT_VALID;
+        #59 ACT = (1 << (count + 1)) - 1;
+      end
+      $write("die %0d code %0d done %0d valid %0d levels", die, TRIM, TRIM_DONE, valid);
+      for (count = 0; count <= 16; count++) $write(" %.6e", level[count]);
+      $write("\\n");
     end
     $finish;
   end
@@ -103,12 +108,15 @@ endmodule
 def judge(text, dies):
     """One row a die: (die, code, zero error in V, MAC error in steps, reasons it fails)."""
     rows = []
-    for die, code, done, valid, zero, full in RESULT.findall(text):
+    for die, code, done, valid, levels in RESULT.findall(text):
         try:
-            zero, full = float(zero), float(full)
+            levels = [float(level) for level in levels.split()]
         except ValueError:
             raise BenchError(f"unreadable result of die {die}") from None
-        error = mac_bench.error_step({0: (zero, 0.0), 16: (full, 0.0)}, counts=[0, 16])
+        if len(levels) != mac_bench.COUNTS:
+            raise BenchError(f"die {die} has {len(levels)} counts, not {mac_bench.COUNTS}")
+        zero = levels[0]
+        error = mac_bench.error_step({count: (level, 0.0) for count, level in enumerate(levels)})
         reasons = []
         if done != "1":
             reasons.append("search not done")
@@ -139,7 +147,7 @@ def simulate(parameters, dies, folder):
     return output
 
 
-def report(rows, parameters, source, command, seed, offset_sigma, comparator_sigma):
+def report(rows, parameters, source, command, seed, offset_sigma, comparator_sigma, sigma_source="the newest clean-clone run"):
     failed = [row for row in rows if row[4]]
     worst_zero = max(rows, key=lambda row: row[2])
     worst_mac = max(rows, key=lambda row: row[3])
@@ -147,19 +155,19 @@ def report(rows, parameters, source, command, seed, offset_sigma, comparator_sig
     lines = [
         "# Trim yield of the model",
         "",
-        f"Run on {datetime.datetime.now(datetime.timezone.utc):%Y-%m-%d} outside CI by `make model-yield`:",
+        f"Run on {datetime.datetime.now(datetime.timezone.utc):%Y-%m-%d} outside CI:",
         "",
         f"    {command}",
         "",
-        "This is a model estimate. Each die is the real-number model `model/bx_column_rnm.sv` with the",
-        "parameters below, which the model bench measured at tt on the extracted read-out and the other",
-        f"blocks' schematics ({source}). Only the read-out's offset before trim and the comparator's offset",
-        "vary from die to die: they are drawn about the nominal die with a fixed seed, from the sigmas that",
-        "the zero and comparator_offset benches measured at tt on 20 mismatch samples. Step, gain error, DAC",
-        "step and half unit are those of the nominal die. Every die gets a power-down pulse, the search of",
-        "`rtl/bx_ctrl.sv` inside the model, its code driven back on TRIM one clock before trim mode ends, and",
-        "samples at counts 0 and 16. The model is linear, so the MAC error over counts 0 to 16 lies at one of",
-        "these two counts.",
+        textwrap.fill(
+            "This is a model estimate. Each die is the real-number model `model/bx_column_rnm.sv` with the "
+            "parameters below, which the model bench measured at tt on the extracted read-out and the other "
+            f"blocks' schematics ({source}). Only the read-out's offset before trim and the comparator's "
+            "offset vary from die to die: they are drawn about the nominal die with a fixed seed, from the "
+            "sigmas that the zero and comparator_offset benches measured at tt on 20 mismatch samples "
+            f"({sigma_source}). Step, gain error, DAC step and half unit are those of the nominal die. Every "
+            "die gets a power-down pulse, the search of `rtl/bx_ctrl.sv` inside the model, its code driven "
+            "back on TRIM one clock before trim mode ends, and samples at every count from 0 to 16.", width=100),
         "",
         "| item | value |",
         "|---|---|",
@@ -199,6 +207,7 @@ def main(argv=None):
     parser.add_argument("--offset-sigma-mv", type=float, default=12.1)
     parser.add_argument("--comparator-sigma-mv", type=float, default=1.42)
     parser.add_argument("--source", default="the model bench run named in the command")
+    parser.add_argument("--sigma-source", default="the newest clean-clone run")
     parser.add_argument("--command", default=None)
     args = parser.parse_args(argv)
     parameters = parameters_from(Path(args.log).read_text())
@@ -207,7 +216,8 @@ def main(argv=None):
     with tempfile.TemporaryDirectory() as folder:
         rows = judge(simulate(parameters, dies, folder), args.dies)
     command = args.command or " ".join(shlex.quote(word) for word in ["python3", "scripts/model_yield.py"] + sys.argv[1:])
-    sys.stdout.write(report(rows, parameters, args.source, command, args.seed, offset_sigma, comparator_sigma))
+    sys.stdout.write(report(rows, parameters, args.source, command, args.seed, offset_sigma, comparator_sigma,
+                            args.sigma_source))
 
 
 if __name__ == "__main__":

@@ -27,8 +27,10 @@ phase_eval_ns = 5.32
 """
 
 
-def result(die, zero, full, code=16, done=1, valid=1):
-    return f"die {die} code {code} done {done} valid {valid} zero {zero:.6e} full {full:.6e}\n"
+def result(die, zero, full, code=16, done=1, valid=1, middle=0.0):
+    # a straight line from ZERO at count 0 to FULL at count 16, MIDDLE off it at count 8
+    levels = [zero + (full - zero) * count / 16 + (middle if count == 8 else 0.0) for count in range(17)]
+    return f"die {die} code {code} done {done} valid {valid} levels " + " ".join(f"{level:.6e}" for level in levels) + "\n"
 
 
 class Parameters(unittest.TestCase):
@@ -79,6 +81,15 @@ class Judge(unittest.TestCase):
         self.assertEqual(rows[0][4], ["mac_error"])
         self.assertAlmostEqual(rows[0][3], 0.0115 / 0.028, places=6)
 
+    def test_mac_error_between_the_ends(self):
+        rows = model_yield.judge(result(0, 0.0, 16 * 0.028, middle=0.0126), 1)
+        self.assertEqual(rows[0][4], ["mac_error"])
+        self.assertAlmostEqual(rows[0][3], 0.45, places=6)
+
+    def test_short_result_fails(self):
+        with self.assertRaises(BenchError):
+            model_yield.judge("die 0 code 16 done 1 valid 1 levels 1e-3 0.029\n", 1)
+
     def test_search_not_done_and_invalid(self):
         rows = model_yield.judge(result(0, 0.0, 16 * 0.028, done=0, valid=0), 1)
         self.assertEqual(rows[0][4], ["search not done", "sample not valid"])
@@ -89,11 +100,11 @@ class Judge(unittest.TestCase):
 
     def test_unknown_code_is_missing(self):
         with self.assertRaises(BenchError):
-            model_yield.judge("die 0 code x done 0 valid 1 zero 1e-3 full 0.45\n", 1)
+            model_yield.judge(result(0, 1e-3, 0.45, code="x"), 1)
 
     def test_garbled_value_fails(self):
         with self.assertRaises(BenchError):
-            model_yield.judge("die 0 code 16 done 1 valid 1 zero nan-ish full 0.45\n", 1)
+            model_yield.judge(result(0, 1e-3, 0.45).replace("1.000000e-03", "nan-ish"), 1)
 
 
 class Report(unittest.TestCase):
