@@ -1,20 +1,21 @@
 `timescale 1ns/1ps
 
 module bx_column_rnm #(
+  // the defaults left open by the port list are the model bench's figures at tt
   parameter real STEP_V = 28.0e-3,        // step at gain_error 0 (Cu/Cf x VREF measured in the block run)
   parameter real GAIN_ERROR = 0.0,        // fraction
-  parameter real TAU_NS = 12.0,           // compute settling time constant
-  parameter real SLEW_V_PER_NS = 0.02,
-  parameter real VOS_MID_V = 1.4e-3,      // OUT - VBASE at count 0, code 16, outside trim mode
-  parameter real LSB_V = 3.23e-3,         // DAC step at OUT
+  parameter real TAU_NS = 29.5,           // compute settling time constant
+  parameter real SLEW_V_PER_NS = 6.35e-3,
+  parameter real VOS_MID_V = -1.41e-3,    // OUT - VBASE at count 0, code 16, outside trim mode
+  parameter real LSB_V = 3.227e-3,        // DAC step at OUT
   parameter real HALF_UNIT = -0.5,        // the half unit in trim mode, in LSB (it goes to B: negative)
   parameter real VCMP_OS_V = 0.0,         // comparator input offset
-  parameter real T_WAKE_NS = 544.0,
+  parameter real T_WAKE_NS = 545.0,
   parameter real T_RST_NS = 12.0,         // RST closes after CLK rises
-  parameter real T_CLKD_NS = 13.0,        // CLKD rises after CLK rises
-  parameter real T_OPEN_NS = 3.0,         // RST opens and CLKD falls after CLK falls
-  parameter real T_EVAL_NS = 4.0,         // EVAL rises after RST opens
-  parameter real T_TICK_NS = 1.0          // update interval of OUT
+  parameter real T_CLKD_NS = 11.9,        // CLKD rises after CLK rises
+  parameter real T_OPEN_NS = 3.2,         // RST opens and CLKD falls after CLK falls
+  parameter real T_EVAL_NS = 5.3,         // EVAL rises after RST opens
+  parameter real T_TICK_NS = 1.0          // refresh of OUT between events
 ) (
   input  real        VDD, VSS, IREF, VREF, VBASE,
   input  logic       CLK, PD, TRIM_MODE,
@@ -149,6 +150,7 @@ module bx_column_rnm #(
 
   always #(T_TICK_NS) begin
     OUT = level($realtime);
+    // below 0.8 V or without half its reference current the column is far outside its range
     OUT_VALID = !PD && VDD - VSS > 0.8 && IREF > 0.5e-6 && $realtime - released >= T_WAKE_NS;
   end
 
