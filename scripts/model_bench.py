@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
-"""Real-number model against the transistors: the model's parameters come from block runs in this
-folder, then the model and one transistor column run counts 0 to 16 at a fixed code."""
+"""Real-number model of the column against one transistor column at a fixed trim code."""
 import math
 import os
 import re

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
-"""Trim yield of model dies: offsets drawn with a fixed seed, each die trimmed by bx_ctrl's search
-inside the real-number model in one Icarus run, then judged against zero_error and mac_error."""
+"""Trim yield of real-number model dies, drawn with a fixed seed and trimmed by bx_ctrl's search."""
 import argparse
 import datetime
 import random
