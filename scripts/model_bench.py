@@ -22,9 +22,9 @@ AC_FREQUENCY = 1e6
 MODEL_SOURCES = ["model/bx_column_rnm.sv", "rtl/bx_ctrl.sv", "rtl/bx_reset_sync.sv"]
 PHASES = {"rst_ns": "T_RST_NS", "clkd_ns": "T_CLKD_NS", "open_ns": "T_OPEN_NS", "eval_ns": "T_EVAL_NS"}
 
-# block run (a): counts 0, 16, 0, 16 sampled at clock rises 5 to 8
+# step run: counts 0, 16, 0, 16 sampled at clock rises 5 to 8
 STEP_SAMPLES = {5: 0, 6: 16, 7: 0, 8: 16}
-# block run (b): PD released at 2.18 us with count 8, then count 0 at these codes
+# offset run: PD released at 2.18 us with count 8, then count 0 at these codes
 WAKE_SAMPLES = (6, 7, 8, 9)
 CODE_SAMPLES = {"mid": 11, "low": 13, "high": 15, "trim": 17}
 
@@ -267,7 +267,7 @@ def main():
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.0"))
 
-    # (a) capacitors as netlisted, then the step through sixteen weight cells
+    # capacitors as netlisted, then the step through sixteen weight cells
     fixture = folder / "model_caps_fixture.sp"
     fixture.write_text(capacitor_deck(netlist))
     caps = tagged(mac_bench.simulate("model_caps", header, str(fixture), folder), "capacitance", ["cu_ff", "cf_ff"])
@@ -280,7 +280,7 @@ def main():
     rows = waveform((folder / "model_step_out.txt").read_text())
     slew, tau = settling(rows, 7.5 * PERIOD, 8 * PERIOD - 3e-9)
 
-    # (b) offsets at three codes and in trim mode, and wake
+    # offsets at three codes and in trim mode, and wake
     output = mac_bench.simulate("model_trim", header, "model_trim.sp", folder)
     found = levels_of(output, list(WAKE_SAMPLES) + list(CODE_SAMPLES.values()))
     vos_mid, lsb, half_unit = offsets({name: found[index] for name, index in CODE_SAMPLES.items()})
@@ -288,7 +288,7 @@ def main():
     rows = waveform((folder / "model_trim_out.txt").read_text())
     wake = wake_ns(rows, release, [index * PERIOD - 3e-9 for index in WAKE_SAMPLES])
 
-    # (c) comparator
+    # comparator
     output = mac_bench.simulate("model_comparator", header, "model_comparator.sp", folder)
     vcmp_os = tagged(output, "comparator", ["offset_mv"])["offset_mv"] * 1e-3
 
@@ -300,7 +300,7 @@ def main():
                   "VCMP_OS_V": vcmp_os, "T_WAKE_NS": wake}
     parameters.update({PHASES[name]: value for name, value in phases.items()})
 
-    # (d) the model and (e) the transistor column on the same pin events
+    # the model and the transistor column on the same pin events
     vectors, schedule, _ = stimulus.mac_count(CODE, upset=None)
     stimulus.write_file(folder / "model_column.vec", vectors)
     indices = [index for index, _ in schedule]
