@@ -9,6 +9,7 @@ include mk/logic.mk
 include mk/layout.mk
 include mk/records.mk
 include mk/flow.mk
+include mk/model.mk
 
 .PHONY: all build test unit generated rules signoff column plots clean
 
