@@ -46,7 +46,7 @@ signoff: build
 	@status=0; for config in $(CONFIGS); do signoff run $$config -j $(SIGNOFF_JOBS) || status=1; done; \
 	echo "== open items (signoff/pending) =="; cat signoff/pending; exit $$status
 
-test: unit generated rules signoff
+test: unit generated rules model-lint signoff
 
 # the column at typical: its figures, then the transfer of every sample from the run's log
 COLUMN_LOG := $(BUILD)/signoff/column/spec/column/tt/run.log
