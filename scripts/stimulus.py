@@ -18,22 +18,16 @@ BIT_SKEW = 5e-9
 
 class Vectors:
     def __init__(self, code=MID_CODE):
-        self.state = dict.fromkeys(PINS, 0)
-        self.state.update({f"TRIM{bit}": code >> bit & 1 for bit in range(BITS)})
-        self.events = [(0.0, dict(self.state))]
+        self.initial = dict.fromkeys(PINS, 0)
+        self.initial.update({f"TRIM{bit}": code >> bit & 1 for bit in range(BITS)})
+        self.changes = []
         self.samples = []
 
     def set(self, time, **pins):
         for name, value in pins.items():
-            if name not in self.state:
+            if name not in self.initial:
                 raise KeyError(name)
-            self.state[name] = int(value)
-        if self.events and abs(self.events[-1][0] - time) < 1e-15:
-            self.events[-1] = (time, dict(self.state))
-        elif self.events and time < self.events[-1][0]:
-            raise ValueError(f"event at {time} comes before {self.events[-1][0]}")
-        else:
-            self.events.append((time, dict(self.state)))
+        self.changes.append((time, {name: int(value) for name, value in pins.items()}))
 
     def activations(self, time, bits):
         self.set(time, **{f"ACT{row}": bits >> row & 1 for row in range(ROWS)})
@@ -54,9 +48,21 @@ class Vectors:
             time += WRITE_STEP
         return time
 
+    def events(self):
+        """Pin states in time order; changes at one instant apply in the order they were set."""
+        state = dict(self.initial)
+        events = [(0.0, dict(state))]
+        for time, pins in sorted(self.changes, key=lambda change: change[0]):
+            state.update(pins)
+            if abs(events[-1][0] - time) < 1e-15:
+                events[-1] = (events[-1][0], dict(state))
+            else:
+                events.append((time, dict(state)))
+        return events
+
     def text(self):
         lines = ["* " + " ".join(PINS)]
-        for time, state in self.events:
+        for time, state in self.events():
             lines.append(f"{time:.4e} " + " ".join(f"{state[name]}s" for name in PINS))
         return "\n".join(lines) + "\n"
 
