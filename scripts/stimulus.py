@@ -71,10 +71,21 @@ WAKE_SAMPLES = 4
 LONG_POWER_DOWN = 5
 RELEASES = (40e-9, 180e-9)
 GLITCH_COUNT = 8
+# the power-on release comes late in the first cycle, after the bench reference has mostly settled;
+# the writes go on after it, and the first static sample (cycle 3) is still a microsecond later
+POWER_ON_RELEASE = 160e-9
+FIRST_SAMPLE = 3
 
 
 def cycle(index, offset=0.0):
     return index * PERIOD + offset
+
+
+def power_on(vectors, weights=None):
+    vectors.set(0.0, PD=1)
+    if weights is not None:
+        vectors.write(20e-9, weights)
+    vectors.set(cycle(0, POWER_ON_RELEASE), PD=0)
 
 
 def column(weights=0xB2E5, patterns=(0xFFFF, 0x0000, 0xAAAA, 0x5555, 0x0F0F, 0xFFFF)):
@@ -161,12 +172,11 @@ def zero():
     """The trim procedure on a fresh die: power-on with PD high and the weights as they come up, every
     activation low, count 0 at mid code, trim, then count 0 with the fused code."""
     vectors = Vectors()
-    vectors.set(0.0, PD=1)
-    vectors.set(cycle(1, CHANGE), PD=0)
-    vectors.set(cycle(4, CHANGE), TRIM_MODE=1)
-    vectors.set(cycle(10, CHANGE), SELECT=1)
-    vectors.set(cycle(11, CHANGE), TRIM_MODE=0)
-    return vectors, [(4, 0), (12, 0)], 12
+    power_on(vectors)
+    vectors.set(cycle(FIRST_SAMPLE, CHANGE), TRIM_MODE=1)
+    vectors.set(cycle(FIRST_SAMPLE + 6, CHANGE), SELECT=1)
+    vectors.set(cycle(FIRST_SAMPLE + 7, CHANGE), TRIM_MODE=0)
+    return vectors, [(FIRST_SAMPLE, 0), (FIRST_SAMPLE + 8, 0)], FIRST_SAMPLE + 8
 
 
 def startup():
