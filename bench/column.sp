@@ -4,6 +4,8 @@ betwixt-sum column: write, read back, trim twice around a power-down, popcount
 .include common/bx_macro.sp
 .include common/drivers.sp
 .include common/column_bench.sp
+* a lighter filter on the bench reference, which settles within 300 ns of power-on, so PD can fall in the first cycle
+.param bench_cbias=8u
 .param vdd=1.0
 
 Vdd VDD 0 PWL(0 0 {bench_ramp} {vdd})
@@ -11,14 +13,14 @@ Vclk CLK_SOURCE 0 PULSE(0 {vdd} 0 1n 1n 199n 400n)
 Xclk CLK CLK_SOURCE VBENCH 0 sg13g2_buf_4
 .model stimulus d_source(input_file="$ROOT/bench/stimulus/column.vec")
 
-.tran 1n 21.20u
+.tran 1n 19.60u
 
 .control
 save v(vdd) v(out) v(vbase) v(tdone) v(tc4) v(tc3) v(tc2) v(tc1) v(tc0) v(xmacro.d4) v(xmacro.d3) v(xmacro.d2) v(xmacro.d1) v(xmacro.d0)
 run
 * half the supply at its final level: the supply rises from 0 at the start
 let half = v(vdd)[length(v(vdd)) - 1] / 2
-compose samples values 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 38 46 47 48 49 50 51 52
+compose samples values 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 34 42 43 44 45 46 47 48
 compose expected values 0 1 0 1 0 0 1 1 1 0 1 0 0 1 1 0 1 0 0 9 0 5 4 3 9
 setplot tran1
 let errors = 0
@@ -32,13 +34,13 @@ while index < length(samples)
   meas tran out_sample find v(out) at=$&at
   meas tran base_sample find v(vbase) at=$&at
   let level = base_sample
-  if samples[index] < 23
+  if samples[index] < 20
     let level = reference
   end
-  if samples[index] eq 38
+  if samples[index] eq 34
     let residual_first = out_sample - base_sample
   end
-  if samples[index] eq 46
+  if samples[index] eq 42
     let residual_second = out_sample - base_sample
   end
   let decoded = floor((out_sample - level) / 28m + 0.5)
@@ -52,7 +54,7 @@ while index < length(samples)
   let index = index + 1
 end
 
-* each search judged by the count-0 residual of its own code once handed over (samples 38 and 46):
+* each search judged by the count-0 residual of its own code once handed over (samples 34 and 42):
 * half the DAC's largest step (the dac_lsb limit, 3.5 mV) plus the comparator's allowance (the
 * comparator_offset limit, 2 mV)
 let residual_limit = 3.75m
@@ -70,8 +72,8 @@ end
 * judged here; the code comparison below shows it.
 let input_limit = 50u
 let search_input_uv = 0
-compose first_compares values 31 32 33 34 35
-compose second_compares values 40 41 42 43 44
+compose first_compares values 28 29 30 31 32
+compose second_compares values 36 37 38 39 40
 let index = 0
 while index < 5
   let at_first = first_compares[index] * 400n - 3n
@@ -107,7 +109,7 @@ end
 
 * search codes: the first with every activation high, cut by a power-down and restarted, the
 * second with every activation low; TRIM_DONE low after the wake; the DAC on TRIM_CODE
-meas tran done_after_wake find v(tdone) at=11.9u
+meas tran done_after_wake find v(tdone) at=10.7u
 if done_after_wake gt half
   let errors = errors + 1
 end
@@ -115,16 +117,16 @@ foreach name first second final dac
   let code_$name = 0
 end
 foreach bit 4 3 2 1 0
-  meas tran bit_first find v(tc$bit) at=14.5u
-  meas tran bit_second find v(tc$bit) at=18.5u
-  meas tran bit_final find v(tc$bit) at=21.18u
-  meas tran bit_dac find v(xmacro.d$bit) at=21.18u
+  meas tran bit_first find v(tc$bit) at=13.3u
+  meas tran bit_second find v(tc$bit) at=16.9u
+  meas tran bit_final find v(tc$bit) at=19.58u
+  meas tran bit_dac find v(xmacro.d$bit) at=19.58u
   foreach name first second final dac
     let code_$name = code_$name * 2 + (bit_$name gt half)
   end
 end
-meas tran done_first find v(tdone) at=14.5u
-meas tran done_final find v(tdone) at=21.18u
+meas tran done_first find v(tdone) at=13.3u
+meas tran done_final find v(tdone) at=19.58u
 if done_first lt half
   let errors = errors + 1
 end

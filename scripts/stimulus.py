@@ -93,34 +93,35 @@ def column(weights=0xB2E5, patterns=(0xFFFF, 0x0000, 0xAAAA, 0x5555, 0x0F0F, 0xF
     power-down inside the search, hand that code over, trim again with every activation low, hand
     the second code over, popcount."""
     vectors = Vectors()
-    vectors.set(0.0, PD=1)
-    vectors.write(20e-9, weights)
-    vectors.set(cycle(3, CHANGE), PD=0)
-    expected = [(6, 0)]
+    power_on(vectors, weights)
+    expected = [(FIRST_SAMPLE, 0)]
     for row in range(ROWS):
-        vectors.activations(cycle(6 + row, CHANGE), 1 << row)
-        expected.append((7 + row, weights >> row & 1))
+        vectors.activations(cycle(FIRST_SAMPLE + row, CHANGE), 1 << row)
+        expected.append((FIRST_SAMPLE + 1 + row, weights >> row & 1))
 
     # first search with every activation high, cut by a power-down and run again after wake
-    vectors.activations(cycle(22, CHANGE), 0xFFFF)
-    vectors.set(cycle(22, CHANGE), TRIM_MODE=1)
-    vectors.set(cycle(25, CHANGE), PD=1)
-    vectors.set(cycle(27, CHANGE), PD=0)
+    search = FIRST_SAMPLE + ROWS
+    vectors.activations(cycle(search, CHANGE), 0xFFFF)
+    vectors.set(cycle(search, CHANGE), TRIM_MODE=1)
+    vectors.set(cycle(search + 3, CHANGE), PD=1)
+    vectors.set(cycle(search + 5, CHANGE), PD=0)
 
-    # the first code handed over and sampled at count 0; the tester's pins follow TRIM_CODE from here on
-    vectors.set(cycle(36, CHANGE), SELECT=1)
-    vectors.activations(cycle(37, CHANGE), 0)
-    vectors.set(cycle(37, CHANGE), TRIM_MODE=0)
-    expected.append((38, 0))
+    # the first code handed over as soon as TRIM_DONE rises and sampled at count 0; the tester's
+    # pins follow TRIM_CODE from here on
+    vectors.set(cycle(search + 13, CHANGE), SELECT=1)
+    vectors.activations(cycle(search + 14, CHANGE), 0)
+    vectors.set(cycle(search + 14, CHANGE), TRIM_MODE=0)
+    expected.append((search + 15, 0))
 
     # second search with every activation low, then its code handed over
-    vectors.set(cycle(38, CHANGE), TRIM_MODE=1)
-    vectors.set(cycle(45, CHANGE), TRIM_MODE=0)
-    expected.append((46, 0))
+    second = search + 15
+    vectors.set(cycle(second, CHANGE), TRIM_MODE=1)
+    vectors.set(cycle(second + 7, CHANGE), TRIM_MODE=0)
+    expected.append((second + 8, 0))
     for index, bits in enumerate(patterns):
-        vectors.activations(cycle(46 + index, CHANGE), bits)
-        expected.append((47 + index, bin(bits & weights).count("1")))
-    return vectors, expected, 47 + len(patterns)
+        vectors.activations(cycle(second + 8 + index, CHANGE), bits)
+        expected.append((second + 9 + index, bin(bits & weights).count("1")))
+    return vectors, expected, second + 9 + len(patterns)
 
 
 def wake(weights=0x00FF, codes=(MID_CODE, 0, 31), releases=RELEASES):
