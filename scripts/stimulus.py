@@ -186,12 +186,11 @@ def startup():
 
 
 def mac_trim():
-    """Power-on pulse, wake and one trim search."""
+    """Power-on pulse, wake and one trim search; TRIM_DONE rises at the CLKD edge of cycle 8."""
     vectors = Vectors()
-    vectors.set(0.0, PD=1)
-    vectors.set(cycle(2, CHANGE), PD=0)
-    vectors.set(cycle(3, CHANGE), TRIM_MODE=1)
-    return vectors, [], 11
+    power_on(vectors)
+    vectors.set(cycle(1, CHANGE), TRIM_MODE=1)
+    return vectors, [], 9
 
 
 def mac_count(code=MID_CODE, weights=0xFFFF, upset=GLITCH_COUNT, counts=range(ROWS + 1)):
@@ -199,11 +198,9 @@ def mac_count(code=MID_CODE, weights=0xFFFF, upset=GLITCH_COUNT, counts=range(RO
     phase before count UPSET is sampled, the TRIM pins carry another code and are restored in the
     reset phase that follows, so that sample shows the recovery."""
     vectors = Vectors(code)
-    vectors.set(0.0, PD=1)
-    vectors.write(20e-9, weights)
-    vectors.set(cycle(3, CHANGE), PD=0)
+    power_on(vectors, weights)
     expected = []
-    index = 5
+    index = FIRST_SAMPLE - 1
     for count in counts:
         if count == upset:
             vectors.activations(cycle(index, CHANGE), (1 << count) - 1)
