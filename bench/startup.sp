@@ -15,7 +15,7 @@ Xclk CLK CLK_SOURCE VBENCH 0 sg13g2_buf_4
 
 .model stimulus d_source(input_file="$ROOT/bench/stimulus/startup.vec")
 
-.tran 1n 5u
+.tran 1n 2.1u
 .control
 save v(out) v(xmacro.xcolumn.vpb) v(vdd)
 run
