@@ -147,15 +147,13 @@ def wake(weights=0x00FF, codes=(MID_CODE, 0, 31), releases=RELEASES):
 def supply(weights=0xFFFF):
     """Alternating counts 16 and 0 for ten cycles after wake."""
     vectors = Vectors()
-    vectors.set(0.0, PD=1)
-    vectors.write(20e-9, weights)
-    vectors.set(cycle(3, CHANGE), PD=0)
+    power_on(vectors, weights)
     expected = []
     for index in range(12):
         bits = 0xFFFF if index % 2 == 0 else 0
-        vectors.activations(cycle(4 + index, CHANGE), bits)
-        expected.append((5 + index, 16 if bits else 0))
-    return vectors, expected, 16
+        vectors.activations(cycle(1 + index, CHANGE), bits)
+        expected.append((2 + index, 16 if bits else 0))
+    return vectors, expected, 13
 
 
 def pd(weights=0xB2E5):
