@@ -11,7 +11,7 @@ Vclk CLK_SOURCE 0 PULSE(0 {vdd} 0 1n 1n 199n 400n)
 Xclk CLK CLK_SOURCE VBENCH 0 sg13g2_buf_4
 .model stimulus d_source(input_file="$ROOT/bench/stimulus/wake.vec")
 
-.tran 1n 22u
+.tran 1n 20.8u
 
 .control
 save v(vdd) v(out) v(pd) v(xmacro.xcolumn.sum) v(xmacro.xcolumn.rst)
@@ -20,9 +20,10 @@ run
 let half = v(vdd)[length(v(vdd)) - 1] / 2
 let times = time
 let level = v(out)
-compose releases values 5 14 23 32 41 50
+compose releases values 5 14 22 31 39 48
 compose codes values 16 16 0 0 31 31
 compose offsets values 40 180 40 180 40 180
+compose sample_counts values 4 3 4 3 4 3
 let wake_ns = 0
 let wake_code0_ns = 0
 let wake_code31_ns = 0
@@ -30,16 +31,21 @@ let sum_shortfall_mv = 0
 let wake = 0
 while wake < length(releases)
   let cycle = releases[wake]
+  let samples = sample_counts[wake]
   let fall = wake + 1
   meas tran release when v(pd)=$&half fall=$&fall
 
-* samples at the four clock rises after release, the last taken as settled
-  let at = (cycle + 4) * 400n - 3n
-  meas tran settled find v(out) at=$&at
+* samples at the clock rises after release; the last of a code's first release is taken as
+* settled, and its later release is judged against that level
+  if samples eq 4
+    let at = (cycle + 4) * 400n - 3n
+    meas tran settled find v(out) at=$&at
+  end
 
-* first sample from which every later one is within 0.25 step
-  let first = cycle + 4
-  let sample = cycle + 4
+* first sample from which every later one is within 0.25 step; none in band leaves the first
+* sample past the last, in the next power-down, which fails the row
+  let first = cycle + samples + 1
+  let sample = cycle + samples
   while sample > cycle
     let at = sample * 400n - 3n
     meas tran value find v(out) at=$&at
@@ -72,9 +78,11 @@ while wake < length(releases)
 * level; a late release leaves too little time before that opening, so its first sample is not used
   meas tran opening when v(xmacro.xcolumn.rst)=$&half fall=1 td=$&release
   meas tran sum_first find v(xmacro.xcolumn.sum) at=$&opening
-  let last_start = (cycle + 3) * 400n
-  meas tran last_opening when v(xmacro.xcolumn.rst)=$&half fall=1 td=$&last_start
-  meas tran sum_settled find v(xmacro.xcolumn.sum) at=$&last_opening
+  if samples eq 4
+    let last_start = (cycle + 3) * 400n
+    meas tran last_opening when v(xmacro.xcolumn.rst)=$&half fall=1 td=$&last_start
+    meas tran sum_settled find v(xmacro.xcolumn.sum) at=$&last_opening
+  end
   let shortfall = abs(sum_first - sum_settled) * 1e3
   let code = codes[wake]
   let offset = offsets[wake]

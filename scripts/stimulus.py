@@ -126,7 +126,8 @@ def column(weights=0xB2E5, patterns=(0xFFFF, 0x0000, 0xAAAA, 0x5555, 0x0F0F, 0xF
 
 def wake(weights=0x00FF, codes=(MID_CODE, 0, 31), releases=RELEASES):
     """Count 8 applied in power-down; for each fused code, a release at each end of the window,
-    each after a long power-down."""
+    each after a long power-down. The later release of a code takes one sample less, because the
+    deck judges it against the level on which the code's first release settled."""
     vectors = Vectors(codes[0])
     vectors.set(0.0, PD=1)
     vectors.write(20e-9, weights)
@@ -134,13 +135,14 @@ def wake(weights=0x00FF, codes=(MID_CODE, 0, 31), releases=RELEASES):
     expected = []
     release = LONG_POWER_DOWN
     for code in codes:
-        for offset in releases:
+        for index, offset in enumerate(releases):
             if release > LONG_POWER_DOWN:
                 vectors.set(cycle(release - LONG_POWER_DOWN, CHANGE), PD=1)
                 vectors.code(cycle(release - LONG_POWER_DOWN, CHANGE + 20e-9), code)
             vectors.set(cycle(release, offset), PD=0)
-            expected += [(release + 1 + sample, 8) for sample in range(WAKE_SAMPLES)]
-            release += WAKE_SAMPLES + LONG_POWER_DOWN
+            samples = WAKE_SAMPLES if index == 0 else WAKE_SAMPLES - 1
+            expected += [(release + 1 + sample, 8) for sample in range(samples)]
+            release += samples + LONG_POWER_DOWN
     return vectors, expected, release - LONG_POWER_DOWN + 1
 
 

@@ -532,3 +532,20 @@ that run at 1 ns), and at 0.25 ns with the same codes in 222 to 233 s. The trim 
 now takes a 0.5 ns maximum step, which costs CI about 1 core-minute, while 0.25 ns would cost about
 8. The other column decks have the same RST edges after every CLK edge and keep 1 ns for CI's time;
 their runs in CI run through, and a run that stops there fails its rows.
+
+## Wake bench with shorter power-downs
+
+To shorten CI, the wake bench's power-downs were cut from 2 us to 780 ns before each release (920 ns
+before a late one), with the first release at cycle 3 instead of 5. The rows moved by under 0.5 ns at
+tt and at ss, because each takes the late release, but the early releases at tt came sooner: 295.8
+against 297.5 ns at code 16, 281.1 against 284.9 ns at code 0 and 327.3 against 336.0 ns at code 31,
+and SUM's shortfall at the first RST opening fell from 8.80 to 7.00 mV at code 0
+(`signoff sim signoff/betwixt.toml wake --corner tt`, and `ss`, where every release stayed within
+1 ns). The column has not reached its power-down state after 780 ns, so a short power-down flatters
+the wake, as the review had warned. The bench keeps 2 us of power-down before every release. The
+later release of each code takes three samples instead of four and is judged against the level on
+which the code's first release settled. That level equalled the later release's own fourth sample to
+1 uV in the runs at tt and ss. The power-down that follows then starts a cycle sooner, and the next
+code's early release at tt moved by up to 0.8 ns (335.2 against 336.0 ns at code 31) and SUM's
+shortfall by 0.09 mV (8.71 against 8.80 mV at code 0), while the rows moved by under 0.1 ns: the
+state a power-down leaves still depends on what came before it, even after 2 us.
