@@ -6,12 +6,13 @@ betwixt-sum trim rounding: the comparator's reference a quarter LSB either side 
 * supplies and references rise from 0 over bench_ramp, so the operating point is the unpowered one
 Vdd VDD 0 PWL(0 0 {bench_ramp} {vdd})
 Vbench VBENCH 0 PWL(0 0 {bench_ramp} {vdd})
-Xrefs 0 IREF VREF VBASE bench_refs powerup=1
+* a lighter filter on the bench reference, which settles within 300 ns of power-on, so PD can fall in the first cycle
+Xrefs 0 IREF VREF VBASE bench_refs powerup=1 cbias=8u
 Vclk CLK_SOURCE 0 PULSE(0 {vdd} 0 1n 1n 199n 400n)
 Xclk CLK CLK_SOURCE VBENCH 0 sg13g2_buf_4
 
 * the comparator's reference: a copy of the VBASE network, stepped by 0.6 mV before each search
-Vref REF_SOURCE 0 PWL(0 0 {bench_ramp} 0.24820 6950n 0.24820 6955n 0.24880 10150n 0.24880 10155n 0.24940 13350n 0.24940 13355n 0.25000 16550n 0.25000 16555n 0.25060 19750n 0.25060 19755n 0.25120 22950n 0.25120 22955n 0.25180)
+Vref REF_SOURCE 0 PWL(0 0 {bench_ramp} 0.24820 5550n 0.24820 5555n 0.24880 8350n 0.24880 8355n 0.24940 11150n 0.24940 11155n 0.25000 13950n 0.25000 13955n 0.25060 16750n 0.25060 16755n 0.25120 19550n 0.25120 19555n 0.25180)
 XRref REF_SOURCE REF 0 rppd w=1u l=3.8u
 XCref REF 0 cap_cmim w=18.2u l=18.2u
 XCbase VBASE 0 cap_cmim w=18.2u l=18.2u
@@ -59,7 +60,7 @@ XCU15 SUM VREF cap_cmim w=4u l=4u
 XCsum SUM 0 cparasitic c=25f
 Xadc OUT 0 bench_adc_load
 
-.tran 1n 26.4u
+.tran 1n 22.4u
 
 .control
 save v(out) v(ref) v(vdd) v(tdone) v(tc4) v(tc3) v(tc2) v(tc1) v(tc0)
@@ -71,7 +72,7 @@ let half = v(vdd)[length(v(vdd)) - 1] / 2
 let levels = vector(5)
 let index = 0
 while index < 5
-  let at = (6 + index) * 400n - 3n
+  let at = (3 + index) * 400n - 3n
   meas tran level find v(out) at=$&at
   let levels[index] = level
   let index = index + 1
@@ -85,7 +86,7 @@ let errors = 0
 let judged = 0
 let search = 0
 while search < 7
-  let at = (16 + 8 * search) * 400n + 250n
+  let at = (13 + 7 * search) * 400n + 250n
   meas tran reference find v(ref) at=$&at
   meas tran done find v(tdone) at=$&at
   let code = 0

@@ -215,24 +215,24 @@ def mac_count(code=MID_CODE, weights=0xFFFF, upset=GLITCH_COUNT, counts=range(RO
 
 
 ROUND_SEARCHES = 7
-ROUND_CYCLES = 8
+ROUND_CYCLES = 7
 
 
 def round_case(codes=range(14, 19), searches=ROUND_SEARCHES):
     """Wake, a staircase of codes in normal operation at count 0, then one search a reference level;
-    the deck moves the comparator's reference between searches."""
+    the deck moves the comparator's reference between searches. TRIM_MODE falls in the cycle in which
+    TRIM_DONE rises, so that the next CLKD edge rearms the search."""
     codes = list(codes)
     vectors = Vectors(codes[0])
-    vectors.set(0.0, PD=1)
-    vectors.set(cycle(2, CHANGE), PD=0)
+    power_on(vectors)
     expected = []
     for index, code in enumerate(codes):
-        vectors.code(cycle(5 + index, CHANGE), code)
-        expected.append((6 + index, 0))
-    start = 5 + len(codes)
+        vectors.code(cycle(FIRST_SAMPLE - 1 + index, CHANGE), code)
+        expected.append((FIRST_SAMPLE + index, 0))
+    start = FIRST_SAMPLE - 1 + len(codes)
     for search in range(searches):
         vectors.set(cycle(start + search * ROUND_CYCLES, CHANGE), TRIM_MODE=1)
-        vectors.set(cycle(start + search * ROUND_CYCLES + 7, CHANGE), TRIM_MODE=0)
+        vectors.set(cycle(start + search * ROUND_CYCLES + 6, CHANGE), TRIM_MODE=0)
     return vectors, expected, start + searches * ROUND_CYCLES
 
 
