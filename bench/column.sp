@@ -13,14 +13,14 @@ Vclk CLK_SOURCE 0 PULSE(0 {vdd} 0 1n 1n 199n 400n)
 Xclk CLK CLK_SOURCE VBENCH 0 sg13g2_buf_4
 .model stimulus d_source(input_file="$ROOT/bench/stimulus/column.vec")
 
-.tran 1n 19.60u
+.tran 1n 18.80u
 
 .control
 save v(vdd) v(out) v(vbase) v(tdone) v(tc4) v(tc3) v(tc2) v(tc1) v(tc0) v(xmacro.d4) v(xmacro.d3) v(xmacro.d2) v(xmacro.d1) v(xmacro.d0)
 run
 * half the supply at its final level: the supply rises from 0 at the start
 let half = v(vdd)[length(v(vdd)) - 1] / 2
-compose samples values 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 34 42 43 44 45 46 47 48
+compose samples values 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 32 40 41 42 43 44 45 46
 compose expected values 0 1 0 1 0 0 1 1 1 0 1 0 0 1 1 0 1 0 0 9 0 5 4 3 9
 setplot tran1
 let errors = 0
@@ -37,10 +37,10 @@ while index < length(samples)
   if samples[index] < 20
     let level = reference
   end
-  if samples[index] eq 34
+  if samples[index] eq 32
     let residual_first = out_sample - base_sample
   end
-  if samples[index] eq 42
+  if samples[index] eq 40
     let residual_second = out_sample - base_sample
   end
   let decoded = floor((out_sample - level) / 28m + 0.5)
@@ -54,7 +54,7 @@ while index < length(samples)
   let index = index + 1
 end
 
-* each search judged by the count-0 residual of its own code once handed over (samples 34 and 42):
+* each search judged by the count-0 residual of its own code once handed over (samples 32 and 40):
 * half the DAC's largest step (the dac_lsb limit, 3.5 mV) plus the comparator's allowance (the
 * comparator_offset limit, 2 mV)
 let residual_limit = 3.75m
@@ -72,8 +72,8 @@ end
 * judged here; the code comparison below shows it.
 let input_limit = 50u
 let search_input_uv = 0
-compose first_compares values 28 29 30 31 32
-compose second_compares values 36 37 38 39 40
+compose first_compares values 26 27 28 29 30
+compose second_compares values 34 35 36 37 38
 let index = 0
 while index < 5
   let at_first = first_compares[index] * 400n - 3n
@@ -109,7 +109,7 @@ end
 
 * search codes: the first with every activation high, cut by a power-down and restarted, the
 * second with every activation low; TRIM_DONE low after the wake; the DAC on TRIM_CODE
-meas tran done_after_wake find v(tdone) at=10.7u
+meas tran done_after_wake find v(tdone) at=9.9u
 if done_after_wake gt half
   let errors = errors + 1
 end
@@ -117,16 +117,16 @@ foreach name first second final dac
   let code_$name = 0
 end
 foreach bit 4 3 2 1 0
-  meas tran bit_first find v(tc$bit) at=13.3u
-  meas tran bit_second find v(tc$bit) at=16.9u
-  meas tran bit_final find v(tc$bit) at=19.58u
-  meas tran bit_dac find v(xmacro.d$bit) at=19.58u
+  meas tran bit_first find v(tc$bit) at=12.5u
+  meas tran bit_second find v(tc$bit) at=16.1u
+  meas tran bit_final find v(tc$bit) at=18.78u
+  meas tran bit_dac find v(xmacro.d$bit) at=18.78u
   foreach name first second final dac
     let code_$name = code_$name * 2 + (bit_$name gt half)
   end
 end
-meas tran done_first find v(tdone) at=13.3u
-meas tran done_final find v(tdone) at=19.58u
+meas tran done_first find v(tdone) at=12.5u
+meas tran done_final find v(tdone) at=18.78u
 if done_first lt half
   let errors = errors + 1
 end

@@ -99,22 +99,23 @@ def column(weights=0xB2E5, patterns=(0xFFFF, 0x0000, 0xAAAA, 0x5555, 0x0F0F, 0xF
         vectors.activations(cycle(FIRST_SAMPLE + row, CHANGE), 1 << row)
         expected.append((FIRST_SAMPLE + 1 + row, weights >> row & 1))
 
-    # first search with every activation high, cut by a power-down and run again after wake
+    # first search with every activation high, cut after its first decision by a power-down of one
+    # cycle and run again after wake
     search = FIRST_SAMPLE + ROWS
     vectors.activations(cycle(search, CHANGE), 0xFFFF)
     vectors.set(cycle(search, CHANGE), TRIM_MODE=1)
-    vectors.set(cycle(search + 3, CHANGE), PD=1)
-    vectors.set(cycle(search + 5, CHANGE), PD=0)
+    vectors.set(cycle(search + 2, CHANGE), PD=1)
+    vectors.set(cycle(search + 3, CHANGE), PD=0)
 
     # the first code handed over as soon as TRIM_DONE rises and sampled at count 0; the tester's
     # pins follow TRIM_CODE from here on
-    vectors.set(cycle(search + 13, CHANGE), SELECT=1)
-    vectors.activations(cycle(search + 14, CHANGE), 0)
-    vectors.set(cycle(search + 14, CHANGE), TRIM_MODE=0)
-    expected.append((search + 15, 0))
+    vectors.set(cycle(search + 11, CHANGE), SELECT=1)
+    vectors.activations(cycle(search + 12, CHANGE), 0)
+    vectors.set(cycle(search + 12, CHANGE), TRIM_MODE=0)
+    expected.append((search + 13, 0))
 
     # second search with every activation low, then its code handed over
-    second = search + 15
+    second = search + 13
     vectors.set(cycle(second, CHANGE), TRIM_MODE=1)
     vectors.set(cycle(second + 7, CHANGE), TRIM_MODE=0)
     expected.append((second + 8, 0))
