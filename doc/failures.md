@@ -549,3 +549,13 @@ which the code's first release settled. That level equalled the later release's 
 code's early release at tt moved by up to 0.8 ns (335.2 against 336.0 ns at code 31) and SUM's
 shortfall by 0.09 mV (8.71 against 8.80 mV at code 0), while the rows moved by under 0.1 ns: the
 state a power-down leaves still depends on what came before it, even after 2 us.
+
+## Rounding bench over its time limit
+
+Two runs of the rounding bench at tt, one of the deck of abeedc5 and one of its shorter successor,
+were stopped by signoff at the bench's limit of 10 minutes, on a host with a load of seven to nine
+on eight cores; the deck of abeedc5 had taken up to 9.5 minutes in its clean-clone run.
+A run at the limit is a failed row, and the rounding bench and its fault are the last runs of
+`signoff run`. The limit is now 19 minutes, twice that run, and the same rule set the other benches'
+limits in `signoff/betwixt.toml`. Rerun with the longer limit, the old deck took 11 min 54 s and the
+new one 11 min 4 s.
