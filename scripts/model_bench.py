@@ -304,7 +304,7 @@ def main():
     vectors, schedule, _ = stimulus.mac_count(CODE, upset=None)
     stimulus.write_file(folder / "model_column.vec", vectors)
     indices = [index for index, _ in schedule]
-    text = run_model(folder, model_testbench(vectors.events, indices, parameters, vdd))
+    text = run_model(folder, model_testbench(vectors.events(), indices, parameters, vdd))
     model = mac_bench.read_samples(text, schedule)
     output = mac_bench.simulate("model_column", header, "model_column.sp", folder, last=schedule[-1][0])
     mac_bench.read_figures(output, ["pd_release"])

@@ -253,7 +253,7 @@ class Model(unittest.TestCase):
 
     def run_counts(self, code):
         vectors, schedule, _ = stimulus.mac_count(code, upset=None)
-        bench = model_bench.model_testbench(vectors.events, [index for index, _ in schedule], self.PARAMETERS, 1.0)
+        bench = model_bench.model_testbench(vectors.events(), [index for index, _ in schedule], self.PARAMETERS, 1.0)
         with tempfile.TemporaryDirectory() as folder:
             text = model_bench.run_model(Path(folder), bench)
         return model_bench.mac_bench.read_samples(text, schedule)
