@@ -16,6 +16,8 @@ Xclk CLK CLK_SOURCE VBENCH 0 sg13g2_buf_4
 .control
 save v(vdd) v(out) v(pd) v(xmacro.xcolumn.sum) v(xmacro.xcolumn.rst)
 run
+* OUT and PD for the datasheet's plot
+wrdata wake_out.txt v(out) v(pd)
 * half the supply at its final level: the supply rises from 0 at the start
 let half = v(vdd)[length(v(vdd)) - 1] / 2
 let times = time
