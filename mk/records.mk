@@ -64,12 +64,12 @@ $(BUILD)/records/readback.toml: mk/records.mk
 	  '[[spec]]' 'name = "readback_mismatch"' 'figure = "column.errors"' 'max = 0' 'samples = 6' \
 	  'corners = ["tt"]' 'reason = "the read-back decode of dies with a large offset before trim"' > $@
 
-# the whole column on the first six mismatch draws of CI's zero bench, whose offsets before
-# trim are in its table, decoded against a count-0 sample of the same wake
+# the whole column on the first six mismatch draws of CI's zero bench, decoded against a count-0
+# sample of the same wake; the zero bench on the same draws gives their offsets before trim
 readback-seed: build $(BUILD)/records/readback.toml
 	{ echo "# Read-back under mismatch"; echo; \
 	  echo "Run on $$(date -u +%Y-%m-%d) with the read-out extracted and the other blocks from their schematics, outside CI, by \`make readback-seed\`: the column bench on the"; \
-	  echo "first six mismatch samples at tt (CI's sixth has +23.8 mV before trim), then the zero bench on the same"; \
+	  echo "first six mismatch samples at tt, then the zero bench on the same"; \
 	  echo "samples for their offsets before trim."; echo; \
 	  echo "    signoff sim $(BUILD)/records/readback.toml column --corner tt --samples 6"; \
 	  echo "    signoff sim signoff/betwixt.toml zero --corner tt --samples 6"; echo; echo '```'; \

@@ -559,3 +559,14 @@ A run at the limit is a failed row, and the rounding bench and its fault are the
 `signoff run`. The limit is now 19 minutes, twice that run, and the same rule set the other benches'
 limits in `signoff/betwixt.toml`. Rerun with the longer limit, the old deck took 11 min 54 s and the
 new one 11 min 4 s.
+
+## A die trimmed at the end of the DAC's range (open)
+
+In the read-back record of 2026-12-26 (`make readback-seed`, `doc/readback_seed.md`) the fourth
+mismatch sample at tt had -28.9 mV at count 0 before trim, and its search ended at code 31, the top
+of the range, with 2.2 mV left after trim. At the nominal DAC step of 3.23 mV that offset wants code
+25, so this die moved OUT by about 31 mV over 15 codes, near 2.1 mV a code. The read-back and the
+zero-count row were met on it, but a die with a somewhat larger offset of the same sign would end
+outside the range. The cause has not been looked for: the DAC step under mismatch is measured by no
+bench, and the model's yield record (`doc/model_yield.md`) holds the step at its nominal value, so
+it does not see such dies. The DAC step of every mismatch sample belongs in the zero bench.
