@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before design work (R1 to R10), a second reading of the plan added case S1,
 the first cut that ran end to end was reviewed by reading and by short simulations (C1 to C12), the
 revised plan was read once more (D1 to D5), and the column with its corners closed and the read-out
-drawn was reviewed by reading and by scratch simulations (E1 to E6). Each row gives the failing
+drawn was reviewed by reading and by scratch simulations (E1 to E6), and the plan for the model,
+the trim logic's benches and its flow was read against the landed column and a stock flow run on
+the trim logic (F1 to F5). Each row gives the failing
 case, its severity, the fix carried by the design, and the test or run that covers it. A row whose covering test is not built yet
 says so, and its test stands in ``signoff/pending``.
 
@@ -78,8 +80,10 @@ says so, and its test stands in ``signoff/pending``.
      - PD released on a CLKD edge is a recovery violation that can skip a search step.
      - high
      - Two-flop reset synchroniser on CLKD, PD moved to the 40 to 180 ns window.
-     - Icarus reset test releasing PD at a CLKD edge and recovery slack in the flow: not built yet
-       (rows logic_reset, setup_slack, hold_slack pending).
+     - Row logic_reset (Icarus reset test: PD released on a CLKD rise, 0.1 ns and 5 ns either side
+       of it, inside the high phase and about the fall, with CLKD free-running and held high through
+       power-down, in and out of trim mode; every output checked for X and Z). The flow prints the
+       recovery and removal slack of rst_n (rows setup_slack and hold_slack).
    * - R10
      - A single square Cf has a perimeter share of 0.6% against 2.6% for Cu, so Cu/Cf moves by
        0.27% at the cap corners.
@@ -189,10 +193,10 @@ says so, and its test stands in ``signoff/pending``.
        The column benches (not the pd bench) and the rounding bench now start unpowered: every supply
        and reference rises from 0 over 10 ns, so the operating point is the trivial one and the
        power-down state is reached by the transient. The benches whose figure would pass on a
-       column left in power-down need PD's release after the first microsecond
+       column left in power-down need PD's release, which comes in the first cycle, after 100 ns
        (``doc/failures.md``).
      - Row comparator_offset; ``make zero-seeds`` (``doc/zero_seeds.md``: 10 draws of another seed
-       at tt, none stopped, worst trimmed error 4.16 mV, run again after the ramp); ``make drift``
+       at tt, none stopped, worst trimmed error 2.69 mV in its run of 2026-12-26); ``make drift``
        (``doc/drift.md``: all 40 runs of 20 seeds finished after the ramp, where
        the run before it lost 2 to the operating point).
    * - D1
@@ -298,13 +302,14 @@ says so, and its test stands in ``signoff/pending``.
      - The column benches drive their pins through kit poly instead of 42 kit buffers, and the
        tester's choice between the vector code and TRIM_CODE is XSPICE logic driving the TRIM pins
        through the same poly instead of five kit multiplexers. The zero bench follows the trim
-       procedure: no write, a bench reference that settles in 300 ns, PD released in the second
-       cycle, 13 cycles instead of 16. The comparator and DAC rows, which the specification sets
+       procedure: no write, a bench reference that settles in 300 ns, PD released in the first
+       cycle. The comparator and DAC rows, which the specification sets
        no corner, run at tt, ss and ff. Maximum steps of 5 ns and 2 ns were tried and stopped or
        upset the runs (``doc/failures.md``), so the 1 ns step stays. The zero bench hands the code
-       back one clock after TRIM_DONE (12 cycles), the column bench samples each hand-off in the
-       first compute phase after TRIM_MODE falls (53 cycles instead of 56), and signoff runs at
-       most six simulations at once. The newest run is over 180 core-minutes on a slower host, and
+       back one clock after TRIM_DONE (11 cycles), the column bench samples each hand-off in the
+       first compute phase after TRIM_MODE falls and cuts its first search with a one-cycle
+       power-down (47 cycles instead of 56), the mac, supply and rounding benches release PD in
+       their first cycle, and signoff runs at most six simulations at once. The newest run is over 180 core-minutes on a slower host, and
        the item stands in ``signoff/pending``.
      - The time of ``.ci/run`` in the README: 49 minutes and 222 core-minutes in the clean-clone
        run of commit bcc7f95, on a host that ran unchanged benches about 40% slower than the run of
@@ -321,3 +326,51 @@ says so, and its test stands in ``signoff/pending``.
      - ``make drift`` on the landed circuit (``doc/drift.md``): 80 of 80 runs finished, none over
        0.4 step (worst 0.299 step at ff, a die at code 31), 34 offsets at count 0 over the 0.07 step
        drift term, which also holds the trim residual.
+   * - F1
+     - The landed benches took 164.5 and 222.1 core-minutes on two hosts, and the model bench, its
+       fault and the flow add about 21. A feedback fault written into the read-out's SPICE file
+       changes nothing that is simulated, because every bench takes the extracted read-out, and a
+       model row without a corner list runs the model bench at five corners.
+     - high
+     - The landed decks are shortened and the longest runs start first. The model bench runs one
+       column at a fixed code and short block runs, every model row and the model fault run at tt
+       alone, and the feedback fault is a patch to ``layout/bx_readout.py`` with the layout rebuilt.
+     - The time of ``.ci/run`` in the README: 51 minutes and 262.2 core-minutes in the clean-clone
+       run of commit 34e98c6, with the landed decks' column transient 13% shorter, over the 180
+       core-minutes (``ci-budget`` in ``signoff/pending``). Row model_step (27.3 to 28.7 mV at tt,
+       28.03 mV) with the planted fault ``feedback_unit_missing`` (one feedback unit left out of the
+       drawn array: 29.69 mV).
+   * - F2
+     - A step taken from bare MIM units leaves out the 0.325 fF of drawn-unit fringe that every row
+       unit carries, 1.32% of Cu or 5.9 mV at count 16, more than the model_error limit.
+     - high
+     - The model bench's step run drives the plates through sixteen ``bx_weight_cell`` instances
+       with the column's SUM load, and prints its step beside the slope fitted on the transistor
+       column.
+     - Model bench at tt: step_mv 28.030 and column_step_mv 28.015, 0.015 mV apart; row model_error.
+   * - F3
+     - The half unit had the wrong sign in the plan. In trim mode it goes to boost node B, so trim
+       mode acts as code - 0.5. With h = +0.5 the model's search ends one code low on every die.
+     - high
+     - h is measured at code 16 with TRIM_MODE high and low and enters the model as HALF_UNIT.
+     - Model bench prints half_unit_lsb (-0.545 at tt). Row logic_bench: the self-checking bench
+       holds the tt case of code 17 from +2.03 mV, both sides of every code boundary, and the planted
+       fault ``cmp_polarity``.
+   * - F4
+     - With the input window and the output due time both stated against CLKD over every corner,
+       the stock flow reports -2.48 ns of setup slack at the slow corner on the path from TRIM_MODE
+       through the code select to dac_code, which no repair can close.
+     - medium
+     - The pass-through from TRIM and TRIM_MODE to dac_code is one 20 ns set_max_delay budget, and
+       the flop paths stay on CLKD.
+     - Rows setup_slack and hold_slack (flow bench, worse of the slow and fast corners with a 5%
+       derate); the flow also prints the pass-through slack.
+   * - F5
+     - A flow block that holds the reset synchroniser with bx_ctrl puts both behind the header, so
+       the synchroniser loses its state in power-down, or on the permanent supply, where its 73
+       cells leak 0.3 to 1 uA at ff and 85 C.
+     - high
+     - The flow implements bx_ctrl alone. The synchroniser stays as the column's two always-on kit
+       flip-flops, and rst_n is an input launched from CLKD.
+     - Recovery and removal slack of rst_n printed by the flow bench; row ctrl_wake_reset (pd bench,
+       the logic as kit gates behind its header at ff).

@@ -72,7 +72,7 @@ def plot_transfer(spec, out):
     import matplotlib.pyplot as plt
     figure, (levels, errors) = plt.subplots(2, 1, figsize=(6, 6), sharex=True)
     for corner in CORNERS:
-        log = spec / "mac" / corner / "run.log"
+        log = spec / "mac" / corner / "command.log"
         if not log.exists():
             raise PlotError(f"no mac log at {corner}")
         transfer = read_transfer(log.read_text())

@@ -47,7 +47,10 @@ The read-out core (bias, OTA, Cf, reset switch and its dummy, PD clamp) is drawn
 KLayout PCells by `layout/bx_readout.py`. It has no DRC error in the kit's deck and matches its
 schematic in LVS, and every bench of `signoff/betwixt.toml` simulates its extracted netlist. The weight
 cells, DAC, comparator, phase generator and logic are simulated from their schematics, with junction
-areas and estimated wire loads. No figure comes from a model yet.
+areas and estimated wire loads. The real-number model `model/bx_column_rnm.sv` takes its parameters
+from block runs at tt and is compared with one transistor column. The trim logic has a self-checking
+Icarus bench around the model, an Icarus reset test and a run through the kit's stock OpenROAD flow.
+The [datasheet](doc/datasheet.md) gives the electrical characteristics, timing and the trim procedure.
 
 ![read-out layout](doc/layout_readout.png)
 
@@ -65,8 +68,12 @@ areas and estimated wire loads. No figure comes from a model yet.
 | startup: ramp end to operating point | 2000 ns | 10.5 ns | 96.5 ns at ss | met |
 | supply_current: active, 1.0 V | 120 uA | 60.6 uA | | met |
 | pd_current: power-down at ff, 1.1 V, 85 C | 200 nA | | 160.8 nA at ff | met |
+| model_error: model against transistors, counts 0 to 16 | 5 mV | 0.51 mV | | met (model) |
 | noise: sampled output noise, .noise estimate (stretch) | 1000 uV | 1799 uV | 1844 uV at ss | missed |
-| model_error and the five logic rows | | | | not built, open |
+| logic_bench: failed checks of the trim bench, 339 cases | 0 | 0 | | met (RTL and model) |
+| logic_reset: unknown outputs after reset and after each release | 0 | 0 | | met (RTL) |
+| flow_violations: routed trim logic, DRC and antenna | 0 | 0 | | met |
+| setup_slack, hold_slack: slow and fast Liberty, 5% derate | 0 ns | | 4.36 ns, 0.18 ns | met |
 
 Rows of the project, in the same run:
 
@@ -86,64 +93,35 @@ Rows of the project, in the same run:
 | round_trim, round_cases: rounded search about a code boundary | 0 wrong, 4 judged | 0 wrong, 6 judged | | met |
 | ctrl_wake_reset: logic as kit gates cleared after wake | 0 | | 0 at ff | met |
 | junction_charge: pair's bulk charge at count 16 | 0.02 step | | 0.025 step at fs | missed after three attempts, open |
-| readout_phase_margin (`signoff/readout.toml`, extracted) | 55 deg | 80.3 deg | 62.4 deg at ss with bcs passives | met |
+| model_step: OUT per active row through sixteen weight cells (model bench) | 27.3 to 28.7 mV | 28.03 mV | | met |
+| readout_phase_margin (`signoff/readout.toml`, extracted) | 55 deg | 80.4 deg | 62.6 deg at ss with bcs passives | met |
 
-The figures come from the clean-clone run of `.ci/run` on commit bcc7f95 (2026-12-26), which runs
+The figures come from the clean-clone run of `.ci/run` on commit 34e98c6 (2026-12-26), which runs
 `signoff run` on `signoff/betwixt.toml` and `signoff/readout.toml`. The read-out is extracted in every
-bench, and the other blocks are their schematics. The drawn core measures 19038 um2 and adds 651 fF of
-wiring, 7.1 fF of it between SUM and FB. The read-out loop in detail (tt, extracted, loop bench): A0
-74 dB, compute crossover 5.4 MHz, input pair V_SD 178 mV, source-well forward bias 262 mV at rest and
-up to 375 mV while the plates fall (mac bench, before the feedback array was redrawn). The open rows
-and parts are listed in `signoff/pending` with their reasons, the design failures met so far in
-`doc/failures.md`, and the review's cases with their tests in `doc/design_review.rst`.
+bench, and the other blocks are their schematics. model_error compares the model with the extracted
+read-out and schematic blocks, the logic rows come from Icarus and the routed trim logic. The drawn
+core measures 19038 um2 and adds 651 fF of wiring, 7.1 fF of it between SUM and FB. The read-out loop
+in detail (tt, extracted, loop bench): A0 74 dB, compute crossover 5.2 MHz, input pair V_SD 178 mV,
+source-well forward bias 262 mV at rest. Four planted faults are caught in the same run: a half unit
+steered the wrong way (round_trim), one feedback unit left out of the drawn array (model_step, 29.7
+mV), the comparator's polarity inverted in the search (logic_bench), and SUM shorted to FB in the
+read-out layout (LVS of `signoff/readout.toml`). The open rows and parts are listed in `signoff/pending` with their
+reasons, the design failures met so far in `doc/failures.md`, and the review's cases with their tests
+in `doc/design_review.rst`.
 
 The trim search is judged by what it must do. In the column bench the search with every activation
 high and the one with them low must see the same OUT - VBASE at every compare while they try the same
-code (within 50 uV; 10 to 21.5 uV seen), and each search's code, once handed over, must leave a count-0
-residual within 3.75 mV (half the largest DAC step the dac_lsb row allows, plus the comparator_offset
-limit). Two searches that part on a compare whose input lies on the comparator's threshold are a tie,
-printed under trim_repeat. In this run the two searches find the same code at every corner (at ff both
-16, residuals -0.80 and -0.79 mV); in the run of 9654c5c, whose deck sampled each hand-off one cycle
-later, they parted at ff on +0.464 mV at code 17.
+code (within 50 uV; 10.5 to 21.1 uV seen), and each search's code, once handed over, must leave a
+count-0 residual within 3.75 mV (half the largest DAC step the dac_lsb row allows, plus the
+comparator_offset limit). Two searches that part on a compare whose input lies on the comparator's
+threshold are a tie, printed under trim_repeat. In this run the two searches find the same code at
+every corner (at ff both 16, residuals -0.80 and -0.79 mV).
 
-The trimmed transfer (mac bench, same run):
-
-| corner | trim code | offset (mV) | gain error (%) | error (step) |
-|---|---|---|---|---|
-| tt | 17 | 1.75 | +0.05 | 0.071 |
-| ss | 17 | 1.30 | +0.15 | 0.073 |
-| ff | 17 | 2.74 | -0.34 | 0.098 |
-| sf | 16 | -1.33 | +0.22 | 0.046 |
-| fs | 17 | 1.12 | -0.35 | 0.042 |
-
-Wake depends on where PD is released in its window of 40 to 180 ns after a CLK rise, because the
-first RST opening comes about 165 ns after an early release and 25 ns after a late one. The wake bench
-releases PD at both ends, after 2 us of power-down, at fused codes 16, 0 and 31 (same run, ns):
-
-| corner | 40 ns, code 16 | 180 ns, code 16 | 40 ns, code 0 | 180 ns, code 0 | 40 ns, code 31 | 180 ns, code 31 |
-|---|---|---|---|---|---|---|
-| tt | 298 | 544 | 285 | 541 | 336 | 548 |
-| ss | 690 | 550 | 688 | 548 | 693 | 553 |
-| ff | 682 | 541 | 255 | 537 | 686 | 546 |
-| sf | 349 | 537 | 674 | 534 | 680 | 541 |
-| fs | 286 | 554 | 284 | 551 | 698 | 558 |
-
-A late release always loses the first compute phase. An early release makes it only where the bias
-has settled by the first RST opening: SUM is then 0.9 to 9 mV short of its reset level at tt and up to
-79 mV short at ss (code 0), which is the open bias item in `signoff/pending`.
-
-The noise row is an estimate from the .noise spectra of the compute and reset configurations, because
-ngspice has no periodic noise analysis. The compute spectrum is weighted by the double sampling over
-the 190 ns between the RST opening and the sample below 1/(6 x 190 ns) and counted in full above it,
-the reset noise frozen at the RST opening enters with the measured SUM gain (its slow part with gain
-1), and the plate drivers (an upper estimate from kT Cu at both instants) and the ADC's own kT/C on
-500 fF are added (same run, uV):
-
-| corner | compute | reset | plates | ADC | total |
-|---|---|---|---|---|---|
-| tt | 1198 | 1332 | 132 | 91 | 1799 |
-| ss | 1233 | 1363 | 120 | 87 | 1844 |
-| ff | 1199 | 1336 | 152 | 99 | 1804 |
+The trimmed transfer at each corner, the wake against the release instant and the parts of the noise
+estimate are tabled in the datasheet. A late release in PD's window always loses the first compute
+phase, and an early one makes it only where the bias has settled by the first RST opening. SUM is
+then 0.9 to 8.7 mV short of its reset level at tt and up to 79 mV short at ss (code 0), which is the
+open bias item in `signoff/pending`.
 
 ## Use
 
@@ -179,61 +157,96 @@ clears it, so a search under way when PD falls starts again from the top.
 of the repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that every failing item is on the open list, `signoff/pending`, which the test command prints.
 
-The main job simulates the whole column at the typical corner and prints the transfer of every
-sample (weights read back one row at a time, then popcounts after trim):
+The main job simulates the whole column at the typical corner, prints its figures, then the transfer
+of every sample as a table (sample, expected, decoded and error in steps: weights read back one row at
+a time against a count-0 sample, then popcounts after trim), about 10 minutes on one core:
 
     make column
 
 The tests build the trim logic (Verilator through `ngspice vlnggen`, Yosys to kit standard cells) and
 the read-out layout, run the unit tests of the project's scripts, check the generated files against
 their generators, measure LU.b and the wide-line spaces on the drawn core with the project's own
-script (`make rules`), and run `signoff run` on every configuration in `signoff/`:
+script (`make rules`), lint the model in Verilator, and run `signoff run` on every configuration in
+`signoff/`:
 
     make test
 
 `.ci/run` runs the same from a clean clone, with at most six simulations at once. Its newest clean-clone
-run, on commit bcc7f95 with nothing else running, took 2965 s (49 minutes) on 8 cores and 222.1
-core-minutes (user plus sys), over the 180 that a 2-core machine needs to land inside CI's 120 minutes;
-on 2 cores that is about 111 minutes of CPU on each, an estimate that has not been run. The same host ran
-benches whose decks did not change about 40% slower than in the run of 9654c5c (wake 453 s a run
-against 324 s, start-up 63 s against 46 s), which took 31 minutes and 164.5 core-minutes, so the figure
-depends on the host as much as on the benches. The zero bench (20 mismatch samples and five corners)
-takes a quarter of the core-minutes, the column, wake and mac benches most of the rest.
+run, on commit 34e98c6 with an empty HOME and nothing else on the 8-core machine, took 3051 s (51
+minutes) and 262.2 core-minutes (user 260.8, sys 1.4). That is over the 180 core-minutes in which a
+2-core machine would finish inside CI's 120 minutes: on 2 cores it needs about 131 minutes of CPU on
+each, an estimate that has not been run. The clean-clone run of abeedc5 on the same kind of host took
+67 minutes and 317 core-minutes, and earlier runs on other hosts 164.5 and 222.1, so the host moves
+the figure by up to a factor of two. Each bench's runs and the column transient each simulates, which
+no host changes, with the minutes of that run (first to last file of each run, added up):
+
+| bench | runs | transient a run | minutes in all | longest run |
+|---|---|---|---|---|
+| zero | 25 | 4.4 us | 65.1 | 2.9 |
+| column | 5 | 18.8 us | 49.8 | 10.1 |
+| wake | 5 | 20.8 us | 47.5 | 9.6 |
+| mac | 5 | 3.3 us at 0.5 ns, then 8.4 us | 34.6 | 7.2 |
+| pd | 1 | 13.2 us | 10.2 | 10.2 |
+| round, and again for its fault | 2 | 22.4 us | 16.5 | 8.3 |
+| model, and again for its fault | 2 | column 8 us, blocks 3.2 and 6.8 us | 13.3 | 6.8 |
+| supply | 1 | 5.2 us | 3.3 | 3.3 |
+| startup | 5 | 2.1 us | 4.0 | 1.2 |
+| comparator, dac, comparator_offset, noise, loop | 36 | | 14.0 | 1.7 |
+| flow, logic and its fault | 3 | | 1.4 | 1.2 |
+
+The whole-column transient of the landed benches is 457 us against 525 us in the run of abeedc5, a
+cut of 13%. The rest is held by what the benches must show: 2 us of power-down before every wake, 10
+us in the power-down bench, a code fused one clock before trim mode ends, and every read-back and
+search cycle. Every bench's time limit is at least twice its longest run in the run of abeedc5.
 
 Records too long for CI are make targets that write their result into `doc/`, with the command and
-the date, with the read-out extracted and the other blocks from their schematics. The crossings,
-zero-seeds and readback-seed records were run on 2026-12-25, before the feedback array was redrawn and
-the bench pins got their present drivers, and have not been run again since:
+the date. The circuit records run the read-out extracted and the other blocks from their schematics.
+The crossings, zero-seeds and readback-seed records were run again on 2026-12-26 on the circuit that
+this README describes, whose cells, layout and logic have not changed since commit 9654c5c:
 
 - crossings: every row met at ss, at ff with 0.9 V and at the two crossings of passives against
-  transistors (loop, comparator, DAC, start-up and wake benches); the slowest wake is 704 ns (code 31,
-  ff at 1.1 V with wcs passives), so the stretch row wake_fast is missed there as well.
-- zero-seeds: 10 draws of another seed at tt, none stopped, worst trimmed zero-count error 4.16 mV.
-- readback-seed: no read-back error on any of CI's first six draws at tt, the sixth with +23.8 mV
-  before trim (code 10 found and fused).
+  transistors (loop, comparator, DAC, start-up and wake benches). The slowest wake is 705 ns (code 31,
+  ff at 1.1 V with wcs passives) and the thinnest phase margin 62.6 deg (ss with bcs passives), so
+  the stretch row wake_fast is missed there as well.
+- zero-seeds: 10 draws of another seed at tt, none stopped, worst trimmed zero-count error 2.69 mV.
+- readback-seed: no read-back error on any of CI's first six draws at tt. Their offsets before trim
+  run from -28.9 to +10.3 mV. The die at -28.9 mV was trimmed to code 31, the top of the range, with
+  2.2 mV left, while the nominal DAC step would place it at code 25 (open note in `doc/failures.md`).
 
 The drift record was run on 2026-12-26 on the circuit of commit 6cb5847: 20 seeds trimmed at 25 C
 and 1.0 V on each of fs, ss, ff and sf, then run at that corner. All 80 runs finished, none over
 mac_error's 0.4 step (worst 0.299 step at ff, a die trimmed to code 31), and 34 have an offset at
 count 0 over the budget's 0.07 step drift term (the figure also holds the trim residual).
 
+The model's yield record trims 10,000 model dies, whose offset before trim and comparator offset are
+drawn with a fixed seed from the sigmas of 12.1 and 1.42 mV that the zero and comparator_offset
+benches measured in the clean-clone run of bcc7f95. It is a model estimate: every die met zero_error
+(worst 6.32 mV) and mac_error (worst 0.250 step), with the DAC step of the nominal die on every die.
+
 | target | record | what it runs |
 |---|---|---|
 | `make crossings` | `doc/crossings.md` | loop, comparator, DAC, start-up and wake benches at ss, at ff with 0.9 V, and with the passives against the transistors |
 | `make drift` | `doc/drift.md` | 20 mismatch seeds trimmed at 25 C and 1.0 V on fs, ss, ff and sf, then counts 0 and 16 at each corner |
 | `make zero-seeds` | `doc/zero_seeds.md` | the zero bench on mismatch seeds of another draw than CI's (10 by default, `ZERO_SEEDS=N`) |
-| `make readback-seed` | `doc/readback_seed.md` | the column bench on CI's first six mismatch seeds, the sixth with +23.8 mV before trim |
+| `make readback-seed` | `doc/readback_seed.md` | the column bench on CI's first six mismatch seeds, then the zero bench on the same seeds |
+| `make model-yield` | `doc/model_yield.md` | the model bench at tt for the parameters, then 10,000 model dies trimmed in one Icarus run |
+
+`make plots` draws the datasheet's plots from the output folder of a `signoff run` (`PLOT_RUN`, by
+default `build/signoff/betwixt/spec`), and `make flow` runs the trim logic through the stock OpenROAD
+flow alone, with its results under `build/flow`.
 
 ## Layout of the repository
 
 | path | contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block; `bx_trim_dac.spice` is generated by `scripts/gen_trim_dac.py` |
+| model/ | the real-number SystemVerilog model of the column, `bx_column_rnm.sv` |
+| flow/ | the trim logic's stock OpenROAD flow: configuration, SDC, hooks and the script that reads its reports |
 | layout/ | the KLayout script that draws the read-out core; `make layout` writes `build/gds/bx_readout.gds` |
 | rtl/ | trim logic, its reset synchroniser and the co-simulation wrapper |
 | bench/ | ngspice decks, one a figure; `bench/common/` holds the macro wrapper, the shared column stimulus, bench sources and loads; `bench/stimulus/` holds vector files generated by `scripts/stimulus.py` |
-| scripts/ | generators, the gate netlister, the mac command bench, the layout rule measurement and the drift table |
+| scripts/ | generators, the gate netlister, the mac and model command benches, the layout rule measurement, the drift table, the model yield record and the datasheet's plots |
 | signoff/ | configurations (`betwixt.toml` for the column, `readout.toml` for the drawn core), the specification's locked limits, and the open list |
-| tests/ | unit tests of the scripts; `tests/cases/` writes the rule script's GDS cases, `tests/faults/` holds the planted faults |
-| mk/ | make fragments for the logic, the layout and the records |
-| doc/ | design review table, design failures, records and the layout picture |
+| tests/ | unit tests of the scripts; `tests/logic/` holds the trim logic's Icarus benches, `tests/cases/` writes the rule script's GDS cases, `tests/faults/` holds the planted faults |
+| mk/ | make fragments for the logic, the layout, the flow, the model and the records |
+| doc/ | datasheet, design review table, design failures, records, the layout picture and the plots |
