@@ -5,13 +5,12 @@ import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from mac_bench import BenchError as PlotError, wrdata_rows  # noqa: E402
+
 COUNTS = 17
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 TRANSFER = re.compile(r"^count (\d+): out (\S+) mV, error (\S+) step$")
-
-
-class PlotError(Exception):
-    pass
 
 
 def read_transfer(text):
@@ -38,17 +37,7 @@ def read_transfer(text):
 
 def read_columns(text, columns):
     """Rows of a wrdata file as lists of floats, each with COLUMNS values."""
-    rows = []
-    for line in text.splitlines():
-        if not line.strip():
-            continue
-        try:
-            values = [float(field) for field in line.split()]
-        except ValueError:
-            raise PlotError(f"unreadable data line: {line[:60]!r}") from None
-        if len(values) != columns:
-            raise PlotError(f"data line has {len(values)} columns, not {columns}")
-        rows.append(values)
+    rows = wrdata_rows(text, columns, "data lines")
     if len(rows) < 2:
         raise PlotError("data file has fewer than two rows")
     return rows

@@ -25,9 +25,8 @@ class BenchError(Exception):
     pass
 
 
-def phase_sources(text, start, stop):
-    """PWL sources of the pair's nodes over one compute phase, from ngspice's wrdata columns
-    (time and value for each node), with time counted from START."""
+def wrdata_rows(text, columns, what):
+    """Rows of an ngspice wrdata file as lists of floats, each with COLUMNS values."""
     rows = []
     for line in text.splitlines():
         fields = line.split()
@@ -36,11 +35,19 @@ def phase_sources(text, start, stop):
         try:
             values = [float(field) for field in fields]
         except ValueError:
-            raise BenchError(f"unreadable node voltages: {line[:60]!r}") from None
-        if len(values) != 2 * len(PAIR_NODES):
-            raise BenchError(f"node voltages have {len(values)} columns, not {2 * len(PAIR_NODES)}")
-        if start <= values[0] <= stop:
-            rows.append([values[0] - start] + values[1::2])
+            raise BenchError(f"unreadable {what}: {line[:60]!r}") from None
+        if len(values) != columns:
+            raise BenchError(f"{what} have {len(values)} columns, not {columns}")
+        rows.append(values)
+    return rows
+
+
+def phase_sources(text, start, stop):
+    """PWL sources of the pair's nodes over one compute phase, from ngspice's wrdata columns
+    (time and value for each node), with time counted from START."""
+    rows = [[values[0] - start] + values[1::2]
+            for values in wrdata_rows(text, 2 * len(PAIR_NODES), "node voltages")
+            if start <= values[0] <= stop]
     if len(rows) < 2 or rows[0][0] > 1e-9 or rows[-1][0] < stop - start - 1e-9:
         raise BenchError("node voltages do not cover the compute phase")
     lines = []

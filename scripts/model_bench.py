@@ -78,18 +78,7 @@ def tagged(text, tag, names):
 
 def waveform(text):
     """(time, OUT - VBASE) rows from ngspice's wrdata of v(out) and v(vbase)."""
-    rows = []
-    for line in text.splitlines():
-        fields = line.split()
-        if not fields:
-            continue
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise BenchError(f"unreadable waveform line: {line[:60]!r}") from None
-        if len(values) != 4:
-            raise BenchError(f"waveform line has {len(values)} columns, not 4")
-        rows.append((values[0], values[1] - values[3]))
+    rows = [(values[0], values[1] - values[3]) for values in mac_bench.wrdata_rows(text, 4, "waveform lines")]
     if len(rows) < 2:
         raise BenchError("waveform is empty")
     return rows
