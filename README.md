@@ -232,7 +232,7 @@ benches measured in the clean-clone run of bcc7f95. It is a model estimate: ever
 | `make model-yield` | `doc/model_yield.md` | the model bench at tt for the parameters, then 10,000 model dies trimmed in one Icarus run |
 
 `make plots` draws the datasheet's plots from the output folder of a `signoff run` (`PLOT_RUN`, by
-default `build/signoff/betwixt/spec`), and `make flow` runs the trim logic through the stock OpenROAD
+default `build/signoff/betwixt/spec`) and needs the Python package matplotlib, and `make flow` runs the trim logic through the stock OpenROAD
 flow alone, with its results under `build/flow`.
 
 ## Layout of the repository

@@ -94,7 +94,8 @@ from their schematics with junction areas and estimated wire loads. The trim log
 RTL, and kit standard cells in the power-down bench. The corners are tt (1.0 V, 25 C), ss (0.9 V,
 0 C, wcs passives), ff (1.1 V, 85 C, bcs passives), sf (0.9 V, 0 C) and fs (0.9 V, 85 C). Mismatch is
 run at tt with 20 fixed-seed samples. The trim code is found at 25 C and 1.0 V on each corner's
-process and then held at the corner.
+process and then held at the corner. The plots are drawn from the output of the same run by
+`make plots` (`scripts/datasheet_plots.py`).
 
 | parameter | conditions | tt | worst | limit | source |
 |---|---|---|---|---|---|
