@@ -172,27 +172,29 @@ script (`make rules`), lint the model in Verilator, and run `signoff run` on eve
     make test
 
 `.ci/run` runs the same from a clean clone, with at most six simulations at once. Its newest clean-clone
-run, on commit 34e98c6 with an empty HOME and nothing else on the 8-core machine, took 3051 s (51
-minutes) and 262.2 core-minutes (user 260.8, sys 1.4). That is over the 180 core-minutes in which a
-2-core machine would finish inside CI's 120 minutes: on 2 cores it needs about 131 minutes of CPU on
-each, an estimate that has not been run. The clean-clone run of abeedc5 on the same kind of host took
-67 minutes and 317 core-minutes, and earlier runs on other hosts 164.5 and 222.1, so the host moves
-the figure by up to a factor of two. Each bench's runs and the column transient each simulates, which
-no host changes, with the minutes of that run (first to last file of each run, added up):
+run, on commit 9104dac with an empty HOME and nothing else on the 8-core machine, took 2641 s (44
+minutes) and 216.5 core-minutes (user 215.2, sys 1.3), with every figure as in the run of 34e98c6
+that the results above come from. That run, an hour earlier on the same machine and with the same
+benches, took 51 minutes and 262.2 core-minutes. Both are over the 180 core-minutes in which a 2-core
+machine would finish inside CI's 120 minutes: on 2 cores the newest run needs about 108 minutes of CPU
+on each, an estimate that has not been run. The clean-clone run of abeedc5 on the same kind of host
+took 67 minutes and 317 core-minutes, and earlier runs on other hosts 164.5 and 222.1, so the host
+moves the figure by up to a factor of two. Each bench's runs and the column transient each simulates,
+which no host changes, with the minutes of the newest run (first to last file of each run, added up):
 
 | bench | runs | transient a run | minutes in all | longest run |
 |---|---|---|---|---|
-| zero | 25 | 4.4 us | 65.1 | 2.9 |
-| column | 5 | 18.8 us | 49.8 | 10.1 |
-| wake | 5 | 20.8 us | 47.5 | 9.6 |
-| mac | 5 | 3.3 us at 0.5 ns, then 8.4 us | 34.6 | 7.2 |
-| pd | 1 | 13.2 us | 10.2 | 10.2 |
-| round, and again for its fault | 2 | 22.4 us | 16.5 | 8.3 |
-| model, and again for its fault | 2 | column 8 us, blocks 3.2 and 6.8 us | 13.3 | 6.8 |
-| supply | 1 | 5.2 us | 3.3 | 3.3 |
-| startup | 5 | 2.1 us | 4.0 | 1.2 |
-| comparator, dac, comparator_offset, noise, loop | 36 | | 14.0 | 1.7 |
-| flow, logic and its fault | 3 | | 1.4 | 1.2 |
+| column | 5 | 18.8 us | 49.3 | 10.1 |
+| zero | 25 | 4.4 us | 47.1 | 2.3 |
+| wake | 5 | 20.8 us | 32.1 | 6.5 |
+| mac | 5 | 3.3 us at 0.5 ns, then 8.4 us | 31.4 | 7.5 |
+| pd | 1 | 13.2 us | 9.6 | 9.6 |
+| round, and again for its fault | 2 | 22.4 us | 14.5 | 7.6 |
+| model, and again for its fault | 2 | column 8 us, blocks 3.2 and 6.8 us | 12.6 | 6.8 |
+| supply | 1 | 5.2 us | 2.2 | 2.2 |
+| startup | 5 | 2.1 us | 2.6 | 0.8 |
+| comparator, dac, comparator_offset, noise, loop | 36 | | 11.3 | 1.4 |
+| flow, logic and its fault | 3 | | 1.3 | 1.1 |
 
 The whole-column transient of the landed benches is 457 us against 525 us in the run of abeedc5, a
 cut of 13%. The rest is held by what the benches must show: 2 us of power-down before every wake, 10
