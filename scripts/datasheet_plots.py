@@ -57,14 +57,18 @@ def first_release(rows, level):
     raise PlotError("PD never falls")
 
 
+def run_file(spec, bench, corner, name):
+    path = spec / bench / corner / name
+    if not path.exists():
+        raise PlotError(f"no {name} of the {bench} bench at {corner}")
+    return path.read_text()
+
+
 def plot_transfer(spec, out):
     import matplotlib.pyplot as plt
     figure, (levels, errors) = plt.subplots(2, 1, figsize=(6, 6), sharex=True)
     for corner in CORNERS:
-        log = spec / "mac" / corner / "command.log"
-        if not log.exists():
-            raise PlotError(f"no mac log at {corner}")
-        transfer = read_transfer(log.read_text())
+        transfer = read_transfer(run_file(spec, "mac", corner, "command.log"))
         counts = sorted(transfer)
         levels.plot(counts, [transfer[count][0] for count in counts], marker=".", label=corner)
         errors.plot(counts, [transfer[count][1] for count in counts], marker=".", label=corner)
@@ -84,10 +88,7 @@ def plot_loop(spec, out):
     import matplotlib.pyplot as plt
     figure, (gain, phase) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
     for corner in ("tt", "ss", "ff"):
-        data = spec / "loop" / corner / "loop_gain.txt"
-        if not data.exists():
-            raise PlotError(f"no loop gain at {corner}")
-        rows = read_loop_gain(data.read_text())
+        rows = read_loop_gain(run_file(spec, "loop", corner, "loop_gain.txt"))
         frequency = [row[0] for row in rows]
         for index, case in ((1, "reset"), (3, "compute")):
             gain.semilogx(frequency, [row[index] for row in rows], label=f"{corner} {case}")
@@ -108,10 +109,7 @@ def plot_wake(spec, out):
     import matplotlib.pyplot as plt
     figure, axis = plt.subplots(figsize=(6, 3.5))
     for corner in ("tt", "ss", "ff"):
-        data = spec / "wake" / corner / "wake_out.txt"
-        if not data.exists():
-            raise PlotError(f"no wake waveform at {corner}")
-        rows = read_columns(data.read_text(), 4)
+        rows = read_columns(run_file(spec, "wake", corner, "wake_out.txt"), 4)
         level = max(row[3] for row in rows) / 2
         release = first_release(rows, level)
         window = [row for row in rows if -0.2e-6 <= row[0] - release <= 1.4e-6]

@@ -67,5 +67,21 @@ class DataTest(unittest.TestCase):
             plots.first_release(rows, 0.5)
 
 
+class RunFolderTest(unittest.TestCase):
+    def test_missing_run_file_fails(self):
+        import tempfile
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(plots.PlotError):
+                plots.run_file(Path(folder), "mac", "tt", "command.log")
+
+    def test_run_file_is_read(self):
+        import tempfile
+        with tempfile.TemporaryDirectory() as folder:
+            log = Path(folder) / "mac" / "ss" / "command.log"
+            log.parent.mkdir(parents=True)
+            log.write_text(transfer_log())
+            self.assertEqual(len(plots.read_transfer(plots.run_file(Path(folder), "mac", "ss", "command.log"))), 17)
+
+
 if __name__ == "__main__":
     unittest.main()
