@@ -289,13 +289,13 @@ def main():
                   "VCMP_OS_V": vcmp_os, "T_WAKE_NS": wake}
     parameters.update({PHASES[name]: value for name, value in phases.items()})
 
-    # the model and the transistor column on the same pin events
+    # the model and the transistor column on the same pin events, the column in the mac bench's count deck
     vectors, schedule, _ = stimulus.mac_count(CODE, upset=None)
-    stimulus.write_file(folder / "model_column.vec", vectors)
+    stimulus.write_file(folder / "mac_count.vec", vectors)
     indices = [index for index, _ in schedule]
     text = run_model(folder, model_testbench(vectors.events(), indices, parameters, vdd))
     model = mac_bench.read_samples(text, schedule)
-    output = mac_bench.simulate("model_column", header, "model_column.sp", folder, last=schedule[-1][0])
+    output = mac_bench.simulate("model_column", header, "mac_count.sp", folder, last=schedule[-1][0])
     mac_bench.read_figures(output, ["pd_release"])
     column = mac_bench.read_samples(output, schedule)
     error = error_mv(model, column)
