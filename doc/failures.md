@@ -570,3 +570,13 @@ zero-count row were met on it, but a die with a somewhat larger offset of the sa
 outside the range. The cause has not been looked for: the DAC step under mismatch is measured by no
 bench, and the model's yield record (`doc/model_yield.md`) holds the step at its nominal value, so
 it does not see such dies. The DAC step of every mismatch sample belongs in the zero bench.
+
+## Model bench stopped on a deck copied from the mac bench
+
+After the column benches moved PD's release into the first cycle, the model bench at tt stopped with
+"measure pd_release: out of interval" (`signoff sim signoff/betwixt.toml model --corner tt`). Its
+column run used its own copy of the mac bench's count deck, which still looked for PD's fall after
+the first microsecond and sampled from cycle 6, while the shared count stimulus now releases PD at
+160 ns and samples from cycle 3. The copy was first brought in line and then removed: the model bench
+runs its column in `bench/mac_count.sp`, so the two cannot drift apart again. The figures at tt were
+the same to the last digit before and after (error_mv 0.506, step_mv 28.030).
