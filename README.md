@@ -67,7 +67,7 @@ The [datasheet](doc/datasheet.md) gives the electrical characteristics, timing a
 | phase_margin: read-out loop, worse of reset and compute | 55 deg | 80.4 deg | 73.1 deg at sf | met |
 | startup: ramp end to operating point | 2000 ns | 10.5 ns | 96.5 ns at ss | met |
 | supply_current: active, 1.0 V | 120 uA | 60.6 uA | | met |
-| pd_current: power-down at ff, 1.1 V, 85 C | 200 nA | | 160.8 nA at ff | met |
+| pd_current: power-down at ff, 1.1 V, 85 C, VDD alone | 200 nA | | 160.8 nA at ff | met |
 | model_error: model against transistors, counts 0 to 16 | 5 mV | 0.51 mV | | met (model) |
 | noise: sampled output noise, .noise estimate (stretch) | 1000 uV | 1799 uV | 1844 uV at ss | missed |
 | logic_bench: failed checks of the trim bench, 339 cases | 0 | 0 | | met (RTL and model) |
@@ -138,7 +138,7 @@ open bias item in `signoff/pending`.
 | TRIM_MODE | in | runs the trim search, changed in the same window as PD |
 | TRIM[4:0] | in | fused trim code |
 | OUT | out | VBASE + 28 mV x count at the end of each compute phase, sampled at CLK rise |
-| TRIM_CODE[4:0], TRIM_DONE | out | result of the search, held until PD or a new search |
+| TRIM_CODE[4:0], TRIM_DONE | out | result of the search, held until PD or a new search; supplied through the power-down header, so each drives a kit gate input and its wiring (20 fF); a pad or a tester reads them through a buffer |
 
 PD must be pulsed once after power-on. The trim logic's reset synchroniser is cleared only by PD, so
 without that pulse the search state and TRIM_DONE are undefined. After each release of PD the logic

@@ -69,7 +69,7 @@ TRIM pins. The column powers down between inference bursts with its weights kept
 | TRIM_MODE | in | runs the trim search |
 | TRIM[4:0] | in | fused trim code |
 | OUT | out | VBASE + 28 mV x count at the end of each compute phase |
-| TRIM_CODE[4:0], TRIM_DONE | out | result of the trim search, held until PD or a new search |
+| TRIM_CODE[4:0], TRIM_DONE | out | result of the trim search, held until PD or a new search; supplied through the power-down header, so each drives a kit gate input and its wiring (20 fF); a pad or a tester reads them through a buffer |
 
 ## Operating conditions
 
@@ -113,7 +113,7 @@ process and then held at the corner. The plots are drawn from the output of the 
 | compute crossover | | 5.2 MHz | 4.9 MHz (fs) | | extracted read-out |
 | start-up | supply ramp end to operating point, PD low | 10.5 ns | 96.5 ns (ss) | 2000 ns | extracted read-out |
 | active supply current | 1.0 V, alternating counts, IREF excluded | 60.6 uA | | 120 uA | extracted read-out |
-| power-down supply current | ff, 1.1 V, 85 C, IREF excluded, last 2 us of 10 us | | 160.8 nA | 200 nA | extracted read-out |
+| power-down supply current | ff, 1.1 V, 85 C, VDD alone, IREF excluded, last 2 us of 10 us | | 160.8 nA | 200 nA | extracted read-out |
 | output noise, sampled | estimate from .noise, see below | 1799 uV | 1844 uV (ss) | 1000 uV (stretch, missed) | extracted read-out |
 | DAC step at OUT | tt, ss and ff | 3.23 mV | 3.13 mV (ss), 3.38 mV (ff) | 2.9 to 3.5 mV | extracted read-out, schematic DAC |
 | DAC differential nonlinearity | tt, ss and ff | 0.034 LSB | 0.039 LSB (ff) | 0.5 LSB | extracted read-out, schematic DAC |
@@ -174,7 +174,8 @@ the logic samples it.
 ### Power-down and wake
 
 With PD high the bias branches, the OTA, the DAC, the comparator and the trim logic's supply are off,
-RST stays closed and OUT is clamped to VBASE. The latches and the reset synchroniser stay on the
+RST stays closed and OUT is clamped to VBASE. The output stage's leakage is then drawn from VBASE,
+and the power-down supply current leaves it out. The latches and the reset synchroniser stay on the
 permanent supply. The reset phase in which PD falls is the first after wake, and the first compute
 phase follows at the next CLK fall. Where PD falls in its window decides whether that first compute
 phase is valid. Released 40 ns after a CLK rise (the window's start), the first RST opening comes
@@ -216,9 +217,9 @@ and CLK applied as in operation.
 4. Wait six CLK periods (2.4 us). The search takes one cycle to start and one cycle a bit, with the
    comparator deciding at each CLK rise on OUT against VBASE. A half DAC unit is steered to boost
    node B during the search, so the search rounds the residual offset to the nearest code.
-5. Read TRIM_DONE, which must be high, and TRIM_CODE[4:0]. Fuse the code and drive it on TRIM[4:0]
-   at least one CLK period before TRIM_MODE falls, because the DAC takes the TRIM pins as soon as
-   TRIM_MODE is low. Lower TRIM_MODE 40 to 180 ns after a CLK rise.
+5. Read TRIM_DONE, which must be high, and TRIM_CODE[4:0] through their buffers. Fuse the code and
+   drive it on TRIM[4:0] at least one CLK period before TRIM_MODE falls, because the DAC takes the
+   TRIM pins as soon as TRIM_MODE is low. Lower TRIM_MODE 40 to 180 ns after a CLK rise.
 6. Check the result: after the next reset phase, sample OUT at count 0 (every ACT low) and at count 16
    (all weights 1, every ACT high). OUT - VBASE must lie within 7 mV at count 0, and the transfer
    within 0.25 step (7 mV) of VBASE + 28 mV x count.
