@@ -28,6 +28,10 @@ let errors = 0
 * read-back decoded against the count-0 sample of the same wake, later samples against VBASE
 let at = samples[0] * 400n - 3n
 meas tran reference find v(out) at=$&at
+
+* offset before trim: the count-0 sample at mid code
+meas tran reference_base find v(vbase) at=$&at
+let untrimmed_mv = abs(reference - reference_base) * 1e3
 let index = 0
 while index < length(samples)
   let at = samples[index] * 400n - 3n
@@ -138,6 +142,7 @@ if code_dac ne code_final
 end
 let code_mismatch = code_first ne code_second
 echo "trim_code first $&code_first second $&code_second fused $&code_final dac $&code_dac"
+print untrimmed_mv
 print residual_first_mv
 print residual_second_mv
 print search_input_uv

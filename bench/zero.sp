@@ -24,7 +24,6 @@ Xclk CLK CLK_SOURCE VBENCH 0 sg13g2_buf_4
 * VBASE; the figures are then void
 .meas tran pd_release when v(pd)='vdd/2' fall=1 td=0.1u
 .meas tran offset_pretrim_mv param='(out_pretrim - base_pretrim) * 1e3 + 0 * pd_release'
-.meas tran untrimmed_mv param='abs(offset_pretrim_mv)'
 .meas tran error_mv param='abs(out_trimmed - base_trimmed) * 1e3 + 0 * pd_release'
 
 * the search result, and the code the DAC runs once the tester drives it back

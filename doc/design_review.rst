@@ -116,8 +116,8 @@ says so, and its test stands in ``signoff/pending``.
      - high
      - The second stage is cascoded from a two-diode bias, so its drain sits one gate voltage above
        ground, as the load's drains do, at every supply.
-     - Rows offset_untrimmed (7 mV) and offset_untrimmed_aim (5 mV, stretch): zero bench at mid code
-       without mismatch at every corner; row function.
+     - Rows offset_untrimmed (7 mV) and offset_untrimmed_aim (5 mV, stretch): the column bench's
+       count-0 sample at mid code before trim, without mismatch, at every corner; row function.
    * - C3
      - The reset switch's channel charge puts +2.5 to +4.9 mV on OUT when RST opens.
      - high
