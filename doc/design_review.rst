@@ -27,8 +27,9 @@ says so, and its test stands in ``signoff/pending``.
        trim mode, so the search result is rounded to within half an LSB.
      - Row zero_error (zero bench, 20 samples at tt). Rows round_trim and round_cases (round bench:
        seven searches with the comparator's reference stepped by 0.6 mV across a code boundary, each
-       judged against the nearest code of a normal-mode staircase), with the planted fault
-       ``half_unit_steering``.
+       judged against the nearest code of a normal-mode staircase). Row dac_half_unit (DAC bench:
+       mid code in trim mode against the staircase, -0.6 to -0.4 LSB at tt, ss and ff), with the
+       planted fault ``half_unit_steering``.
    * - R2
      - With a NAND SR latch behind the pMOS-input StrongARM, both outputs go high during the
        StrongARM's reset and the decision is lost before the logic reads it at CLKD.
