@@ -336,11 +336,11 @@ says so, and its test stands in ``signoff/pending``.
      - The landed decks are shortened and the longest runs start first. The model bench runs one
        column at a fixed code and short block runs, every model row and the model fault run at tt
        alone, and the feedback fault is a patch to ``layout/bx_readout.py`` with the layout rebuilt.
-     - The time of ``.ci/run`` in the README: 44 minutes and 216.5 core-minutes in the clean-clone
-       run of commit 9104dac (51 minutes and 262.2 in that of 34e98c6 on the same machine), with the
-       landed decks' column transient 13% shorter, over the 180 core-minutes (``ci-budget`` in
-       ``signoff/pending``). Row model_step (27.3 to 28.7 mV at tt,
-       28.03 mV) with the planted fault ``feedback_unit_missing`` (one feedback unit left out of the
+     - The time of ``.ci/run`` in the README: 216.5 core-minutes in the clean-clone run of commit
+       9104dac, 250.8 in that of 001edd9 and 391.9 in that of aad2766, on a host that ran the same
+       column deck 1.84 times slower, with the column transient 412 us against 525 us before, over
+       the 180 core-minutes (``ci-budget`` in ``signoff/pending``). Row model_step (27.3 to 28.7 mV
+       at tt, 28.03 mV) with the planted fault ``feedback_unit_missing`` (one feedback unit left out of the
        drawn array: 29.69 mV).
    * - F2
      - A step taken from bare MIM units leaves out the 0.325 fF of drawn-unit fringe that every row

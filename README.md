@@ -80,7 +80,7 @@ Rows of the project, in the same run:
 | row | limit | typical (tt) | worst corner | status |
 |---|---|---|---|---|
 | trim_repeat: the searches with every activation high and low give different codes | 0 | 0 | 0 at every corner | met |
-| offset_untrimmed: zero count at mid code before trim, no mismatch | 7 mV (aim 5) | 1.41 mV | 2.26 mV at fs | met |
+| offset_untrimmed: zero count at mid code before trim, no mismatch (column bench) | 7 mV (aim 5) | 1.41 mV | 2.18 mV at fs | met |
 | trim_handoff: DAC code other than TRIM_CODE after the hand-off, 20 samples | 0 | 0 | | met |
 | comparator_decisions, read at the CLKD edge (tt, ss, ff) | 0 | 0 | 0 | met |
 | comparator_ready: decision ready before CLKD (tt, ss, ff) | 5 ns | 10.5 ns | 8.3 ns at ff | met |
@@ -90,20 +90,21 @@ Rows of the project, in the same run:
 | dac_lsb: DAC step at OUT (tt, ss, ff) | 2.9 to 3.5 mV | 3.23 mV | 3.13 mV at ss, 3.38 mV at ff | met |
 | dac_dnl, dac_monotonic (tt, ss, ff) | 0.5 LSB, 0 | 0.034 LSB, 0 | 0.039 LSB at ff | met |
 | dac_range_low, dac_range_high (tt, ss, ff) | 45 mV | 49.3, 50.8 mV | 47.8, 49.2 mV at ss | met |
+| dac_half_unit: half unit in trim mode at mid code (tt, ss, ff) | -0.6 to -0.4 LSB | -0.562 LSB | -0.564 LSB at ff | met |
 | round_trim, round_cases: rounded search about a code boundary | 0 wrong, 4 judged | 0 wrong, 6 judged | | met |
 | ctrl_wake_reset: logic as kit gates cleared after wake | 0 | | 0 at ff | met |
 | junction_charge: pair's bulk charge at count 16 | 0.02 step | | 0.025 step at fs | missed after three attempts, open |
 | model_step: OUT per active row through sixteen weight cells (model bench) | 27.3 to 28.7 mV | 28.03 mV | | met |
 | readout_phase_margin (`signoff/readout.toml`, extracted) | 55 deg | 80.4 deg | 62.6 deg at ss with bcs passives | met |
 
-The figures come from the clean-clone run of `.ci/run` on commit 34e98c6 (2026-12-26), which runs
+The figures come from the clean-clone run of `.ci/run` on commit aad2766 (2026-12-27), which runs
 `signoff run` on `signoff/betwixt.toml` and `signoff/readout.toml`. The read-out is extracted in every
 bench, and the other blocks are their schematics. model_error compares the model with the extracted
 read-out and schematic blocks, the logic rows come from Icarus and the routed trim logic. The drawn
 core measures 19038 um2 and adds 651 fF of wiring, 7.1 fF of it between SUM and FB. The read-out loop
 in detail (tt, extracted, loop bench): A0 74 dB, compute crossover 5.2 MHz, input pair V_SD 178 mV,
 source-well forward bias 262 mV at rest. Four planted faults are caught in the same run: a half unit
-steered the wrong way (round_trim), one feedback unit left out of the drawn array (model_step, 29.7
+steered the wrong way (dac_half_unit), one feedback unit left out of the drawn array (model_step, 29.7
 mV), the comparator's polarity inverted in the search (logic_bench), and SUM shorted to FB in the
 read-out layout (LVS of `signoff/readout.toml`). The open rows and parts are listed in `signoff/pending` with their
 reasons, the design failures met so far in `doc/failures.md`, and the review's cases with their tests
@@ -172,34 +173,40 @@ script (`make rules`), lint the model in Verilator, and run `signoff run` on eve
     make test
 
 `.ci/run` runs the same from a clean clone, with at most six simulations at once. Its newest clean-clone
-run, on commit 9104dac with an empty HOME and nothing else on the 8-core machine, took 2641 s (44
-minutes) and 216.5 core-minutes (user 215.2, sys 1.3), with every figure as in the run of 34e98c6
-that the results above come from. That run, an hour earlier on the same machine and with the same
-benches, took 51 minutes and 262.2 core-minutes. Both are over the 180 core-minutes in which a 2-core
-machine would finish inside CI's 120 minutes: on 2 cores the newest run needs about 108 minutes of CPU
-on each, an estimate that has not been run. The clean-clone run of abeedc5 on the same kind of host
-took 67 minutes and 317 core-minutes, and earlier runs on other hosts 164.5 and 222.1, so the host
+run, on commit aad2766 (2026-12-27) with an empty HOME and nothing else on the 8-core machine, was
+green and took 75.8 minutes and 391.9 core-minutes (user 390.7, sys 1.3). The host was slow in that
+hour: the column bench at tt, whose deck differs only by one printed figure, took 1021 s against 555 s
+in the clean-clone run of 001edd9 two hours earlier (50.3 minutes and 250.8 core-minutes), and each
+bench's runs took 1.7 to 1.8 times as long as there. Scaled by that factor, the newest run comes to
+about 220 core-minutes against 250.8, because the zero bench has five runs fewer and the half-unit
+fault reruns the DAC bench instead of the rounding bench. Every reading is over the 180 core-minutes
+in which a 2-core machine would finish inside CI's 120 minutes: on 2 cores the newest run would need
+about 196 minutes of CPU on each, an estimate that has not been run. The clean-clone run of 9104dac
+took 44 minutes and 216.5 core-minutes, and earlier runs on other hosts 164.5 to 317, so the host
 moves the figure by up to a factor of two. Each bench's runs and the column transient each simulates,
 which no host changes, with the minutes of the newest run (first to last file of each run, added up):
 
 | bench | runs | transient a run | minutes in all | longest run |
 |---|---|---|---|---|
-| column | 5 | 18.8 us | 49.3 | 10.1 |
-| zero | 25 | 4.4 us | 47.1 | 2.3 |
-| wake | 5 | 20.8 us | 32.1 | 6.5 |
-| mac | 5 | 3.3 us at 0.5 ns, then 8.4 us | 31.4 | 7.5 |
-| pd | 1 | 13.2 us | 9.6 | 9.6 |
-| round, and again for its fault | 2 | 22.4 us | 14.5 | 7.6 |
-| model, and again for its fault | 2 | column 8 us, blocks 3.2 and 6.8 us | 12.6 | 6.8 |
-| supply | 1 | 5.2 us | 2.2 | 2.2 |
-| startup | 5 | 2.1 us | 2.6 | 0.8 |
-| comparator, dac, comparator_offset, noise, loop | 36 | | 11.3 | 1.4 |
-| flow, logic and its fault | 3 | | 1.3 | 1.1 |
+| zero | 20 | 4.4 us | 85.0 | 4.6 |
+| column | 5 | 18.8 us | 83.9 | 17.4 |
+| wake | 5 | 20.8 us | 71.5 | 14.9 |
+| mac | 5 | 3.3 us at 0.5 ns, then 8.4 us | 63.4 | 13.2 |
+| model, and again for its fault | 2 | column 8 us, blocks 3.2 and 6.8 us | 18.6 | 10.7 |
+| pd | 1 | 13.2 us | 14.5 | 14.5 |
+| round | 1 | 22.4 us | 11.4 | 11.4 |
+| dac, and again at tt, ss and ff for its fault | 6 | 14.0 us, read-out and DAC only | 10.1 | 2.2 |
+| startup | 5 | 2.1 us | 5.6 | 1.6 |
+| supply | 1 | 5.2 us | 5.5 | 5.5 |
+| comparator, comparator_offset, noise, loop | 33 | | 18.3 | 3.0 |
+| flow, logic and its fault | 3 | | 2.2 | 1.9 |
 
-The whole-column transient of the landed benches is 457 us against 525 us in the run of abeedc5, a
-cut of 13%. The rest is held by what the benches must show: 2 us of power-down before every wake, 10
-us in the power-down bench, a code fused one clock before trim mode ends, and every read-back and
-search cycle. Every bench's time limit is at least twice its longest run in the run of abeedc5.
+The whole-column transient of the benches is 412 us, against 457 us before the zero bench gave up
+its corner runs and the half-unit fault left the rounding bench, and 525 us in the run of abeedc5.
+The rest is held by what the benches must show: 2 us of power-down before every wake, 10 us in the
+power-down bench, a code fused one clock before trim mode ends, and every read-back and search cycle.
+Faster solver settings were tried and stopped or moved runs (`doc/failures.md`). Every bench's time
+limit is at least twice its longest run in the run of aad2766.
 
 Records too long for CI are make targets that write their result into `doc/`, with the command and
 the date. The circuit records run the read-out extracted and the other blocks from their schematics.

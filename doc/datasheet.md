@@ -87,14 +87,17 @@ Trim is run at 25 C and VDD = 1.0 V on every die. The code then holds over suppl
 
 ## Electrical characteristics
 
-The figures come from the clean-clone run of `.ci/run` on commit 34e98c6 (2026-12-26), which runs `signoff run` on `signoff/betwixt.toml` and
-`signoff/readout.toml`. Every bench simulates the read-out core (bias, OTA, Cf, reset switch, PD
-clamp) as extracted from its drawn layout, and the weight cells, DAC, comparator and phase generator
-from their schematics with junction areas and estimated wire loads. The trim logic is co-simulated
+The figures come from the clean-clone run of `.ci/run` on commit aad2766 (2026-12-27), which runs
+`signoff run` on `signoff/betwixt.toml` and `signoff/readout.toml`. It gave every figure of the run
+of 34e98c6 to the digit, apart from the offset before trim without mismatch, which now comes from
+the column bench, and the half unit, which that run did not measure. Every bench simulates the
+read-out core (bias, OTA, Cf, reset switch, PD clamp) as extracted from its drawn layout, and the
+weight cells, DAC, comparator and phase generator from their schematics with junction areas and
+estimated wire loads. The trim logic is co-simulated
 RTL, and kit standard cells in the power-down bench. The corners are tt (1.0 V, 25 C), ss (0.9 V,
 0 C, wcs passives), ff (1.1 V, 85 C, bcs passives), sf (0.9 V, 0 C) and fs (0.9 V, 85 C). Mismatch is
 run at tt with 20 fixed-seed samples. The trim code is found at 25 C and 1.0 V on each corner's
-process and then held at the corner. The plots are drawn from the output of the same run by
+process and then held at the corner. The plots are drawn from the output of the run of 34e98c6 by
 `make plots` (`scripts/datasheet_plots.py`).
 
 | parameter | conditions | tt | worst | limit | source |
@@ -104,7 +107,7 @@ process and then held at the corner. The plots are drawn from the output of the 
 | gain error after trim | line fitted over counts 0 to 16 | +0.05% | -0.35% (fs) | | extracted read-out |
 | zero-count error after trim | 20 mismatch samples | | 3.11 mV | 7 mV | extracted read-out |
 | zero-count offset before trim | 20 mismatch samples, sigma | 12.1 mV | | reported | extracted read-out |
-| zero-count offset before trim, no mismatch | mid code | 1.41 mV | 2.26 mV (fs) | 7 mV | extracted read-out |
+| zero-count offset before trim, no mismatch | mid code, column bench | 1.41 mV | 2.18 mV (fs) | 7 mV | extracted read-out |
 | wake-up | PD release to OUT within 0.25 step at count 8, worse of the window's ends | 544 ns | 690 ns (ss) | 1000 ns | extracted read-out |
 | wake-up at fused codes 0 and 31 | as above | 541, 548 ns | 688 ns (ss), 698 ns (fs) | 1000 ns | extracted read-out |
 | loop phase margin | column and ADC load, worse of reset and compute | 80.4 deg | 73.1 deg (sf) | 55 deg | extracted read-out |
@@ -118,6 +121,7 @@ process and then held at the corner. The plots are drawn from the output of the 
 | DAC step at OUT | tt, ss and ff | 3.23 mV | 3.13 mV (ss), 3.38 mV (ff) | 2.9 to 3.5 mV | extracted read-out, schematic DAC |
 | DAC differential nonlinearity | tt, ss and ff | 0.034 LSB | 0.039 LSB (ff) | 0.5 LSB | extracted read-out, schematic DAC |
 | DAC range about mid code | tt, ss and ff, low and high side | 49.3, 50.8 mV | 47.8, 49.2 mV (ss) | 45 mV | extracted read-out, schematic DAC |
+| half unit in trim mode | tt, ss and ff, mid code, in DAC steps | -0.562 LSB | -0.564 LSB (ff) | -0.6 to -0.4 LSB | extracted read-out, schematic DAC |
 | comparator offset | comparator alone, 20 mismatch samples, sigma | 1.42 mV | | 2.0 mV | schematic |
 | comparator decision ready before CLKD | tt, ss and ff | 10.5 ns | 8.3 ns (ff) | 5 ns | extracted read-out, schematic comparator |
 | comparator kickback on OUT and VBASE | tt, ss and ff | 0.025 mV | 0.065 mV (ff) | 1 mV (stretch) | extracted read-out, schematic comparator |
@@ -180,7 +184,7 @@ permanent supply. The reset phase in which PD falls is the first after wake, and
 phase follows at the next CLK fall. Where PD falls in its window decides whether that first compute
 phase is valid. Released 40 ns after a CLK rise (the window's start), the first RST opening comes
 about 165 ns later. Released 180 ns after a rise, it comes 25 ns later, before the bias has settled,
-so the first compute phase is always lost. Wake-up in ns after 2 us of power-down, count 8 applied (wake bench, the clean-clone run of `.ci/run` on commit 34e98c6 (2026-12-26)):
+so the first compute phase is always lost. Wake-up in ns after 2 us of power-down, count 8 applied (wake bench, the clean-clone run of `.ci/run` on commit aad2766 (2026-12-27)):
 
 | corner | 40 ns, code 16 | 180 ns, code 16 | 40 ns, code 0 | 180 ns, code 0 | 40 ns, code 31 | 180 ns, code 31 |
 |---|---|---|---|---|---|---|
@@ -248,7 +252,7 @@ silicon. It compiles in Icarus 13 and in Verilator 5. Its equations:
 The model bench (`scripts/model_bench.py`) measures every parameter at tt in short block runs with
 the read-out extracted and the other blocks from their schematics, then runs the model and one
 transistor column at code 16 over counts 0 to 16 on the same pin events. The parameters below are
-measured in the clean-clone run of `.ci/run` on commit 34e98c6 (2026-12-26).
+measured in the clean-clone run of `.ci/run` on commit aad2766 (2026-12-27).
 
 | parameter | measured at tt | default | meaning |
 |---|---|---|---|

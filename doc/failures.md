@@ -580,3 +580,29 @@ the first microsecond and sampled from cycle 6, while the shared count stimulus 
 160 ns and samples from cycle 3. The copy was first brought in line and then removed: the model bench
 runs its column in `bench/mac_count.sp`, so the two cannot drift apart again. The figures at tt were
 the same to the last digit before and after (error_mv 0.506, step_mv 28.030).
+
+## Clean-clone runs over the core-minute budget (open)
+
+The clean-clone run of `.ci/run` on commit 001edd9 (2026-12-27) was green in 50.3 minutes and
+250.8 core-minutes, against 216.5 for the same benches in the run of 9104dac. The host's speed
+moved more than the benches did: one copy of the zero bench's deck at tt took 108 s at 08:40 and
+183 s at 09:40 the same morning, each time beside two to four other runs (six copies at once took 5%
+more CPU each than one alone). Two cuts followed. The offset before trim at every corner comes from
+the column bench's count-0 sample, so the zero bench runs only its 20 mismatch samples, and the
+half-unit fault is caught by a new DAC-bench row (dac_half_unit) instead of the rounding bench. The
+clean-clone run of aad2766 was green in 75.8 minutes and 391.9 core-minutes on a host that ran the
+same column deck at tt in 1021 s against 555 s, about 220 core-minutes at the earlier speed. Both are
+over the 180 core-minutes, and the item stays open (`ci-budget` in `signoff/pending`).
+
+## Default relative tolerance, tried again for CI's time
+
+With `method=gear reltol=1e-3` in the `[spice]` options, the zero bench at tt took 11% less CPU
+(23,287 against 26,092 Newton iterations) and its figures moved by under 2 uV, but in a full
+`signoff run` of `signoff/betwixt.toml` the column bench at ss stopped at 205 ns with "timestep too
+small" (cause unrecorded), as it had before reltol=5e-4 was set. The options stay at 5e-4.
+
+## Wake bench with a coarser time step
+
+The wake bench at tt with a 2 ns and a 5 ns maximum step took 22% and 33% less CPU than with 1 ns,
+but the early release at code 31 came at 328.5 and 324.1 ns instead of 335.2 ns, and SUM's shortfall
+at the first RST opening at code 16 was 1.90 and 1.89 mV instead of 0.87 mV. The bench keeps 1 ns.
