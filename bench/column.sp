@@ -28,10 +28,6 @@ let errors = 0
 * read-back decoded against the count-0 sample of the same wake, later samples against VBASE
 let at = samples[0] * 400n - 3n
 meas tran reference find v(out) at=$&at
-
-* offset before trim: the count-0 sample at mid code
-meas tran reference_base find v(vbase) at=$&at
-let untrimmed_mv = abs(reference - reference_base) * 1e3
 let index = 0
 while index < length(samples)
   let at = samples[index] * 400n - 3n
@@ -40,6 +36,9 @@ while index < length(samples)
   let level = base_sample
   if samples[index] < 20
     let level = reference
+  end
+  if index eq 0
+    let untrimmed_mv = abs(out_sample - base_sample) * 1e3
   end
   if samples[index] eq 32
     let residual_first = out_sample - base_sample
