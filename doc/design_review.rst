@@ -337,8 +337,8 @@ says so, and its test stands in ``signoff/pending``.
        column at a fixed code and short block runs, every model row and the model fault run at tt
        alone, and the feedback fault is a patch to ``layout/bx_readout.py`` with the layout rebuilt.
      - The time of ``.ci/run`` in the README: 216.5 core-minutes in the clean-clone run of commit
-       9104dac, 250.8 in that of 001edd9 and 391.9 in that of aad2766, on a host that ran the same
-       column deck 1.84 times slower, with the column transient 412 us against 525 us before, over
+       9104dac, 250.8 in that of 001edd9 and 396.5 in that of 40d10df, on a host that ran the same
+       column deck 1.8 times slower, with the column transient 412 us against 525 us before, over
        the 180 core-minutes (``ci-budget`` in ``signoff/pending``). Row model_step (27.3 to 28.7 mV
        at tt, 28.03 mV) with the planted fault ``feedback_unit_missing`` (one feedback unit left out of the
        drawn array: 29.69 mV).

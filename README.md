@@ -173,40 +173,41 @@ script (`make rules`), lint the model in Verilator, and run `signoff run` on eve
     make test
 
 `.ci/run` runs the same from a clean clone, with at most six simulations at once. Its newest clean-clone
-run, on commit aad2766 (2026-12-27) with an empty HOME and nothing else on the 8-core machine, was
-green and took 75.8 minutes and 391.9 core-minutes (user 390.7, sys 1.3). The host was slow in that
-hour: the column bench at tt, whose deck differs only by one printed figure, took 1021 s against 555 s
-in the clean-clone run of 001edd9 two hours earlier (50.3 minutes and 250.8 core-minutes), and each
-bench's runs took 1.7 to 1.8 times as long as there. Scaled by that factor, the newest run comes to
-about 220 core-minutes against 250.8, because the zero bench has five runs fewer and the half-unit
-fault reruns the DAC bench instead of the rounding bench. Every reading is over the 180 core-minutes
-in which a 2-core machine would finish inside CI's 120 minutes: on 2 cores the newest run would need
-about 196 minutes of CPU on each, an estimate that has not been run. The clean-clone run of 9104dac
-took 44 minutes and 216.5 core-minutes, and earlier runs on other hosts 164.5 to 317, so the host
-moves the figure by up to a factor of two. Each bench's runs and the column transient each simulates,
-which no host changes, with the minutes of the newest run (first to last file of each run, added up):
+run, on commit 40d10df (2026-12-27) with an empty HOME and nothing else on the 8-core machine, was
+green and took 78.5 minutes and 396.5 core-minutes (user 394.9, sys 1.3), with every figure as in the
+run of aad2766 that the results above come from. The host was slow that day: the column bench at tt
+took 1011 s against 555 s in the clean-clone run of 001edd9 that morning (50.3 minutes and 250.8
+core-minutes), and each bench's runs took 1.5 to 1.9 times as long as there. At the speed of that
+morning run the cuts since come to about 17 core-minutes (five zero runs, 11.8, and the fault's
+rounding run, 9.4, for three DAC runs of about 1.4 each), so about 234 core-minutes, an estimate that
+has not been run. Every reading is over the 180 core-minutes in which a 2-core machine would finish
+inside CI's 120 minutes: on 2 cores the newest run would need about 198 minutes of CPU on each. The
+clean-clone run of 9104dac took 44 minutes and 216.5 core-minutes, and earlier runs on other hosts
+164.5 to 317, so the host moves the figure by up to a factor of two. Each bench's runs and the column
+transient each simulates, which no host changes, with the minutes of the newest run (first to last
+file of each run, added up):
 
 | bench | runs | transient a run | minutes in all | longest run |
 |---|---|---|---|---|
-| zero | 20 | 4.4 us | 85.0 | 4.6 |
-| column | 5 | 18.8 us | 83.9 | 17.4 |
-| wake | 5 | 20.8 us | 71.5 | 14.9 |
-| mac | 5 | 3.3 us at 0.5 ns, then 8.4 us | 63.4 | 13.2 |
-| model, and again for its fault | 2 | column 8 us, blocks 3.2 and 6.8 us | 18.6 | 10.7 |
-| pd | 1 | 13.2 us | 14.5 | 14.5 |
-| round | 1 | 22.4 us | 11.4 | 11.4 |
-| dac, and again at tt, ss and ff for its fault | 6 | 14.0 us, read-out and DAC only | 10.1 | 2.2 |
-| startup | 5 | 2.1 us | 5.6 | 1.6 |
-| supply | 1 | 5.2 us | 5.5 | 5.5 |
-| comparator, comparator_offset, noise, loop | 33 | | 18.3 | 3.0 |
-| flow, logic and its fault | 3 | | 2.2 | 1.9 |
+| zero | 20 | 4.4 us | 83.8 | 5.3 |
+| column | 5 | 18.8 us | 83.3 | 17.2 |
+| wake | 5 | 20.8 us | 81.4 | 16.8 |
+| mac | 5 | 3.3 us at 0.5 ns, then 8.4 us | 51.5 | 11.9 |
+| model, and again for its fault | 2 | column 8 us, blocks 3.2 and 6.8 us | 20.8 | 11.5 |
+| pd | 1 | 13.2 us | 16.0 | 16.0 |
+| round | 1 | 22.4 us | 13.4 | 13.4 |
+| dac, and again at tt, ss and ff for its fault | 6 | 14.0 us, read-out and DAC only | 11.0 | 2.0 |
+| startup | 5 | 2.1 us | 6.5 | 1.9 |
+| supply | 1 | 5.2 us | 5.2 | 5.2 |
+| comparator, comparator_offset, noise, loop | 33 | | 19.4 | 3.1 |
+| flow, logic and its fault | 3 | | 2.3 | 1.9 |
 
 The whole-column transient of the benches is 412 us, against 457 us before the zero bench gave up
 its corner runs and the half-unit fault left the rounding bench, and 525 us in the run of abeedc5.
 The rest is held by what the benches must show: 2 us of power-down before every wake, 10 us in the
 power-down bench, a code fused one clock before trim mode ends, and every read-back and search cycle.
 Faster solver settings were tried and stopped or moved runs (`doc/failures.md`). Every bench's time
-limit is at least twice its longest run in the run of aad2766.
+limit is at least twice its longest run in the runs of aad2766 and 40d10df.
 
 Records too long for CI are make targets that write their result into `doc/`, with the command and
 the date. The circuit records run the read-out extracted and the other blocks from their schematics.

@@ -590,9 +590,11 @@ moved more than the benches did: one copy of the zero bench's deck at tt took 10
 more CPU each than one alone). Two cuts followed. The offset before trim at every corner comes from
 the column bench's count-0 sample, so the zero bench runs only its 20 mismatch samples, and the
 half-unit fault is caught by a new DAC-bench row (dac_half_unit) instead of the rounding bench. The
-clean-clone run of aad2766 was green in 75.8 minutes and 391.9 core-minutes on a host that ran the
-same column deck at tt in 1021 s against 555 s, about 220 core-minutes at the earlier speed. Both are
-over the 180 core-minutes, and the item stays open (`ci-budget` in `signoff/pending`).
+clean-clone runs of aad2766 and 40d10df were green in 75.8 and 78.5 minutes and 391.9 and 396.5
+core-minutes, on a host that ran the same column deck at tt in 1021 and 1011 s against 555 s. At the
+morning's speed the cuts come to about 17 core-minutes, about 234 in all. Every reading is over the
+180 core-minutes, and the item stays open (`ci-budget` in `signoff/pending`). The time limits of the
+column, wake, pd, mac, rounding and zero benches went up to keep twice the slow host's longest runs.
 
 ## Default relative tolerance, tried again for CI's time
 
